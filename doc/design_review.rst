@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who saw only the requirements and the
+plan. Each finding below is a failing case worked through the plan by hand. We fixed the plan for each one
+and keep a bench or run that shows the case. A second review of the plan added S1 and S2, which we
+checked with the shortest simulation that shows each, as described under the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - fast_hot, detector high. A complementary buffer with equal halves reads both decision states as low,
+       because two NMOS gate-source drops fit under the 1.02 V low decision node.
+     - serious
+     - The buffer's NMOS half is long and narrow (0.15 um by 6 um), and so is the output inverter's NMOS.
+     - Rows output_low and output_high of the buffer bench at every corner, and the function rows.
+   * - R2
+     - fast_hot, both inputs at 0.15 V. The input pair leaves weak-inversion saturation when its loads run in
+       moderate inversion, and the hysteresis grows past 30 mV.
+     - serious
+     - The NMOS loads run in weak inversion (W/L of 8), and the hysteresis, offset and clock-to-output rows
+       are held at VREF 0.15 V and 0.40 V.
+     - Hysteresis bench at both ends of the range, which prints the input pair's least V_SD.
+   * - R3
+     - slow_cold, 5 mV past the upper trip point. The decision node slews on 22 % of a 1 uA branch, and the
+       path misses 150 ns.
+     - serious
+     - The preamp is mirrored 1:2 into the decision circuit, the decision devices are small, and the
+       decision stage is budgeted as slewing plus regeneration at slow_cold.
+     - Delay bench at every corner, which prints the decision-node crossing time beside the delay.
+   * - R4
+     - The previous sample sits 250 mV the other way. The starved preamp side takes about 53 ns to
+       recover, and the path reaches 180 ns.
+     - serious
+     - A keep-alive of 0.1 uA into each preamp load, and W_B / W_A set with it present.
+     - Delay bench, both edges from the far end of the range and from just inside the band, each printed.
+   * - R5
+     - fast_hot, clock stopped in track. The boosted gate leaks away within 10 to 100 us, and the slow
+       triangle used to find the trip points loses them.
+     - serious
+     - Trip points are found with the clock running, by a clocked bisection to 0.1 mV in about 30 samples.
+     - Hysteresis bench, which prints each switch's gate-minus-input voltage at the first and last track
+       phase.
+   * - R6
+     - fast_hot, 0.40 V input. A boost of VDD puts the bootstrapped gate at 1.63 to 1.72 V, past the 1.6 V
+       that sg13_lv devices allow.
+     - serious
+     - The boost is set near 0.85 VDD by the boost capacitor against the gate-node load, the discharge
+       path is cascoded, the transfer PMOS gate follows the input, and the wells on boosted nodes sit on
+       the boost capacitor's top plate.
+     - Hold bench with the kit's SOA flag set, which prints the largest terminal-pair voltage of each
+       bootstrap device, and the row bootstrap_stress.
+   * - R7
+     - A strong preset fights the diode with EN low and draws about 100 uA, and a weak one released on the
+       EN edge loses the state before the tail recovers.
+     - serious
+     - The preset holds the decision circuit from EN low until the end of the first complete track phase
+       after EN rises. With EN low only the IBIAS branch draws. The preset itself was changed again for S1.
+     - Power bench, which prints the current with EN low, and the function bench, which raises EN with the
+       input inside the band.
+   * - R8
+     - slow_cold with 13.6 mV of hysteresis and +4 mV of midpoint. A fixed -3 mV step meant to stay inside
+       the band crosses the lower trip point, and a correct design fails the function row.
+     - serious
+     - The function bench finds both trip points first and places its steps relative to them.
+     - Function bench, which prints the trip points that it found beside its error count.
+   * - R9
+     - One hold capacitor at half its area moves the held error by only 1.1 to 1.9 mV, so the planted
+       fault would pass.
+     - serious for verification
+     - The planted switch fault puts one hold capacitor on the input side of its switch instead.
+     - Open. The planted faults come in a later change and are on the pending list.
+   * - R10
+     - The input-referred noise density, flat to about 2 GHz, was integrated to 1 GHz and gave five times
+       the real noise.
+     - minor
+     - The figure is the output noise at the preamp outputs, loaded by the mirrors and the decision
+       circuit, referred to the input through the low-frequency gain.
+     - Noise bench at every corner, with its known answer (10 kOhm into 0.5 pF integrates to 91 uV at
+       27 C) in the same run.
+   * - R11
+     - With VSENSE = VREF the slow ramp and the fast step can end in different decision states, and the
+       buffer-current ratio fails with no start-up fault.
+     - minor
+     - Each state is forced by plus and minus 40 mV, and each ramp is compared with a step start in the
+       same state.
+     - Start-up bench, which prints both ratios and the buffer's bias-node voltage.
+   * - S1
+     - OUT is high with 250 mV held and EN falls in hold. EN rises while CLK is low with the input in the
+       band. The preamp sees the stale 250 mV, its mirrors pull about 20 times the 0.1 uA preset, and the
+       decision circuit goes high.
+     - serious
+     - The preset is a PMOS clamp that pulls DN to VDD against the whole mirror current. While it is on,
+       the mirror switches stay closed, so at release the mirrors carry the sample just taken. The buffer
+       runs only once the clamp has let go.
+     - Function bench, which drops EN with 250 mV held and raises it in the band, and the row enable_case.
+   * - S2
+     - The preamp always drives the decision circuit, so a spike across a trip point during track, gone
+       200 ns before the sampling edge, changes OUT until the other trip point is crossed.
+     - serious
+     - A transmission gate between each preamp load and its mirror gate closes only in hold. Clock to
+       output is timed from the sampling edge.
+     - Function bench, with a 30 mV spike in track from each state, and the row spike_case.
+
+How S1 and S2 were shown
+------------------------
+
+Both cases held for the plan. We ran the function bench on the whole circuit at typical with ``signoff
+sim``, on a copy of the design with the fix taken out, once for each case.
+
+- S1, with the clamp kept off (the decision circuit's PRESETB tied to VDD) and the buffer always enabled.
+  A 0.1 uA preset would be weaker still. The run gave 10 errors, all of them enable cases: OUT went high
+  after EN rose with the input inside the band. Our first clamp, released while the mirror gates still
+  held the stale sample, also failed, as told in doc/failures.rst.
+- S2, with the mirror switches closed all the time (DECIDE tied to VDD), which is the plan's topology. The
+  run gave 4 errors, all of them spike cases: each 30 mV spike during track changed OUT at both reference
+  levels.
+
+With both fixes in, the same bench gives no error at typical, slow_cold and fast_hot.
