@@ -1,4 +1,4 @@
-* taush_bias block testbench
+TAUSH mirror tree block bench
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}

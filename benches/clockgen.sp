@@ -1,4 +1,4 @@
-* taush_clockgen block testbench
+TAUSH clock generator block bench
 vdd vdd 0 {vdd}
 vddcg vddcg 0 {vdd}
 

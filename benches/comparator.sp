@@ -1,4 +1,4 @@
-* taush comparator block bench
+TAUSH comparator stages block bench
 
 .param vcm=0.15
 .param tripmode=1

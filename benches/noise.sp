@@ -4,6 +4,7 @@ TAUSH preamp input noise from .noise, an estimate, into its decision load
 * SUPPLY, BIAS CURRENT AND STATIC CLOCK
 * CLK sits low, so the mirror gates connect to the preamp outputs as in every decision.
 vdd vdd 0 {vdd}
+vhost host 0 {vdd}
 iibias ibias 0 dc 0.25u
 ven en 0 dc {vdd}
 vclk clk 0 dc 0
@@ -17,7 +18,7 @@ vinn inn 0 dc {vcm}
 xpre inp inn dp dn tail lp ln decide decideb vdd 0 taush_preamp
 xdec dp dn presetb vdd 0 taush_decision
 xbuf dp dn out presetb vdd 0 taush_buffer
-xhost q qn clk out vdd vdd 0 sg13g2_dfrbp_1
+xhost q qn clk out host host 0 sg13g2_dfrbp_1
 
 * KNOWN ANSWER
 * 10 kOhm into 0.5 pF integrates to sqrt(kT/C), 91 uV at 27 C.

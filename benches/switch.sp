@@ -1,4 +1,4 @@
-taush_switch block bench
+TAUSH sampling switch block bench
 
 .param vsense=0.40 vlow=0.15 vstep=0.266 SWSOA=1
 .param tcycle=1u

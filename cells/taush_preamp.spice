@@ -17,9 +17,9 @@ XMIN4 LN INN TAIL TAIL sg13_lv_pmos w=4u l=1u ng=1
 XMLP LP LP VSS VSS sg13_lv_nmos w=14u l=1.75u ng=2
 XMLN LN LN VSS VSS sg13_lv_nmos w=14u l=1.75u ng=2
 
-* HOLD SWITCHES
-* Closed only in hold. In track each mirror gate keeps its last value on its own capacitance, so an input
-* spike that is never sampled cannot reach the decision circuit.
+* MIRROR SWITCHES
+* Closed in hold and while the preset holds the decision circuit. In track each mirror gate keeps its last
+* value on its own capacitance, so an input spike that is never sampled cannot reach the decision circuit.
 XMSP GP DECIDE LP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMSPB GP DECIDEB LP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMSN GN DECIDE LN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
