@@ -51,8 +51,19 @@ Simulation
 Operating point failed
    ``signoff sim`` of the function bench at typical, after the DECIDE gate was added. With CLK low at the
    start, the held nodes and mirror gates had no DC path, and gmin and source stepping failed with every
-   node at NaN at inputs of 0.15 V. The bench clock now starts in track, and the configuration adds
-   1 TOhm from every node to ground.
+   node at NaN at inputs of 0.15 V. The bench clock then started in track, and the configuration added
+   1 TOhm from every node to ground. The second whole ``signoff run`` still lost 8 of its 180 offset runs
+   to the same failure, all at slow_cold, and every bench met its operating point only by ngspice's
+   transient fallback. The supplies and the bias current now rise from zero over 100 ns, so the operating
+   point is the trivial one. The 8 lost runs, rerun from their own decks with that change alone, gave
+   their midpoints.
+
+Time step collapsing in the trip search
+   The first whole ``signoff run``, hysteresis at typical with VREF 0.40 V. ngspice stopped with "Timestep
+   too small" at a node of the kit's clock buffer, 44 ns after a sampling edge, as OUT rose into the host
+   flip-flop. Every later sample then read a stopped run, and the search reported 7 faults. The same deck
+   ran clean with trtol=1, which the configuration had dropped to save time, so trtol=1 is set for every
+   bench again.
 
 Host flip-flop changing with its clock low
    The stand-in tests of ``tests/run_tests.py``, and then a flip-flop alone driven by a fast D edge. With

@@ -25,7 +25,8 @@ CASES_RUN = [
     ("ramp", "standin_sampled", {"rising_toggles": (1, 0), "falling_toggles": (1, 0)}),
     ("ramp", "standin_chatter", {"rising_toggles": (3, 0), "falling_toggles": (2, 0)}),
     ("power", "standin_sampled", {"power_uw": (7.5, 0.1), "disabled_ua": (0.25, 0.02)}),
-    ("hold", "standin_sampled", {"error_mv": (0.5, 0.02)}),
+    ("hold", "standin_sampled", {"error_mv": (0.5, 0.02), "bootstrap_max_v": (1.4, 0.01), "xmxfer_max_v": (1.0, 0.01),
+                                 "xmzn_max_v": (0.4, 0.01)}),
     ("offset", "standin_stuck", {"midpoint_mv": "failed"}),
 ]
 

@@ -6,6 +6,10 @@
 xcore VSENSE VREF CLK EN OUT VDD VSS standin_core
 rbias VDD IBIAS 100k
 bload VDD VSS i = 6u*v(EN)/v(VDD)
+bph1 ph1 VSS v = 0
+bph1b ph1b VSS v = 1.2
+bph2 ph2 VSS v = 1.2
+bph2b ph2b VSS v = 0
 btail tail VSS v = 0.9
 blp lp VSS v = 0.3
 bln ln VSS v = 0.35
@@ -25,8 +29,8 @@ bdp dp VSS v = v(late)
 bdn dn VSS v = v(VDD) - v(late)
 bhs hs VSS v = v(VSENSE) + 0.5m
 bhr hr VSS v = v(VREF)
-xsense VSENSE standin_gate
-xref VREF standin_gate
+xsense VSENSE standin_switch
+xref VREF standin_switch
 .model standin_adc adc_bridge(in_low=0.59 in_high=0.61)
 .model standin_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model standin_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)
@@ -34,6 +38,11 @@ xref VREF standin_gate
 .model standin_dac dac_bridge(out_low=0 out_high=1.2 t_rise=1e-12 t_fall=1e-12)
 .ends standin_core
 
-.subckt standin_gate IN
+* Switch nodes at fixed offsets from the input, so that each device's largest terminal-pair voltage is known.
+.subckt standin_switch IN
 bgate gate 0 v = v(IN) + 0.9
-.ends standin_gate
+btop top 0 v = v(IN) + 1.0
+bbottom bottom 0 v = v(IN)
+btransfer transfer 0 v = v(IN)
+bcascode cascode 0 v = 0.6
+.ends standin_switch

@@ -70,8 +70,9 @@ CI runs: the tests, then the whole sign-off run, then it prints signoff/pending.
 The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock
 through a kit buffer, loads OUT with a sg13g2_dfrbp_1 on its own supply, and takes its supplies from
 {vdd}. Trip points are found with the clock running, by a clocked bisection to 0.1 mV
-(benches/trip_search.ctl), and sample sequences are played and checked against the host flip-flop by
-benches/play_samples.ctl. The block benches switch, comparator, clockgen and bias were used to design the
+(benches/trip_search.ctl) in which the two searches share about 22 samples, and sample sequences are
+played and checked against the host flip-flop by benches/play_samples.ctl. Junction areas come from the
+kit's models, which compute them from w, l and ng (as, ad, ps and pd were checked in the .op output). The block benches switch, comparator, clockgen and bias were used to design the
 blocks, and only clockgen carries rows of its own.
 
 `make test` runs the row benches on behavioural stand-ins for the detector whose figures are known
