@@ -58,6 +58,14 @@ Operating point failed
    point is the trivial one. The 8 lost runs, rerun from their own decks with that change alone, gave
    their midpoints.
 
+Trip search upset at power-up
+   The third whole run, from a clean clone in CI, with the supplies rising from zero. 20 of the 180 offset
+   runs reported one fault each, the first sample of the search, which came out high: with EN already high
+   during the supply ramp, the preset latches powered up released and the decision circuit in either state.
+   Two more slow_cold runs stopped with "Timestep too small" 80 ns into the ramp, while CLK stood high at the
+   input of the bench's clock buffer. EN is now held low for the first 300 ns and CLK starts low. The four
+   runs tried again from their own decks with those changes gave their midpoints.
+
 Time step collapsing in the trip search
    The first whole ``signoff run``, hysteresis at typical with VREF 0.40 V. ngspice stopped with "Timestep
    too small" at a node of the kit's clock buffer, 44 ns after a sampling edge, as OUT rose into the host
