@@ -15,8 +15,7 @@ set num_threads=1
 save v(out)
 tran 1n 103u 0 10n
 let vddv = @vdd[dc]
-* Edges are counted from the start of the ramp.
-meas tran ramp_start_index find time at=2u
+* Edges are counted over the whole run, the power-up included.
 let high = v(out) gt vddv/2
 let points = length(high)
 let change = high[1,points-1] - high[0,points-2]

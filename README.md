@@ -53,7 +53,34 @@ holds OUT low from EN low until the end of the first complete track phase after 
 
 ## Results
 
-RESULTS_TABLE
+These figures are from the whole sign-off run that `.ci/run` made of commit b7ab337 in a clean clone
+with an empty HOME (SIGNOFF OPEN, 37 minutes on 8 cores). Every figure is from the schematic: transistors
+with estimated wire loads, as the core is not drawn yet. Where a row runs at both ends of the input range,
+the cell gives the range of its values. Offset is the mean plus and minus 3 sigma of 30 mismatch samples.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| hysteresis (mV) | 10 to 30 | 16.5 to 16.6 | 12.9 | 21.2 to 21.5 | met |
+| offset, trip midpoint (mV) | within 15 | -6.8 to 6.7 | -6.8 to 6.8 | -7.2 to 7.1 | met |
+| clock_to_output (ns) | at most 150 | 110.9 | 126.1 | 106.6 | met |
+| hold, held error (mV) | within 2 | 0.05 | 0.01 | 0.32 | met |
+| power (uW) | at most 15 | 12.5 | | | met |
+| ramp_rising, ramp_falling (edges) | exactly 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| function_typical, function (errors) | 0 | 0 | 0 | 0 | met |
+| startup (current ratio) | 0.9 to 1.1 | 1.00 | 1.00 to 1.01 | 1.00 | met |
+| model_trip (mV) | within 2 | | | | open, no model yet |
+| noise, stretch (uV) | at most 400 | 719 | 660 | 852 | missed (stretch) |
+| power_stretch (uW) | at most 8 | 12.5 | | | missed (stretch) |
+| core_area, stretch (um2) | reported | | | | no layout yet |
+| output_low (share of VDD) | at most 0.1 | 0.00002 | 0.000002 | 0.0007 | met |
+| output_high (share of VDD) | at least 0.9 | 0.99997 | 1.0000 | 0.9992 | met |
+| enable_case (errors) | 0 | 0 | 0 | 0 | met |
+| spike_case (errors) | 0 | 0 | 0 | 0 | met |
+| bootstrap_stress (V) | at most 1.6 | 1.42 | 1.34 | 1.53 | met |
+| non_overlap_falling, non_overlap_rising (ns) | at least 2 | 4.16, 4.06 | 4.64, 4.48 | 4.72, 4.64 | met |
+
+The rows from output_low down are the project's own. What is not met or not built yet is in
+signoff/pending.
 
 ## Running it
 
