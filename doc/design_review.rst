@@ -123,4 +123,5 @@ sim``, on a copy of the design with the fix taken out, once for each case.
   run gave 4 errors, all of them spike cases: each 30 mV spike during track changed OUT at both reference
   levels.
 
-With both fixes in, the same bench gives no error at typical, slow_cold and fast_hot.
+With both fixes in, the same bench gave no error at typical, slow_cold and fast_hot in the CI run of
+b7ab337.

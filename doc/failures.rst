@@ -34,8 +34,8 @@ Buffer output stuck near mid-rail at fast_hot
 
 Decision circuit drawing 6 to 8.5 uA instead of 4 uA
    ``benches/comparator.sp`` at every corner. In weak inversion the mirrors' output conductance makes the
-   drawn 1:2 act as 1:2.7 to 1:3.9. Not fixed in this first cut. The power row is met at 12.5 uW, and the
-   stretch row of 8 uW stays on the pending list.
+   drawn 1:2 act as 1:2.7 to 1:3.9. Not fixed in this first cut. The power row is met at 12.5 uW in the CI
+   run of b7ab337, and the stretch row of 8 uW stays on the pending list.
 
 OUT high after EN rises with the input in the band
    ``signoff sim`` of the function bench at typical, 6 errors, all on the three samples after EN rose. The
@@ -59,12 +59,14 @@ Operating point failed
    their midpoints.
 
 Trip search upset at power-up
-   The third whole run, from a clean clone in CI, with the supplies rising from zero. 20 of the 180 offset
-   runs reported one fault each, the first sample of the search, which came out high: with EN already high
-   during the supply ramp, the preset latches powered up released and the decision circuit in either state.
-   Two more slow_cold runs stopped with "Timestep too small" 80 ns into the ramp, while CLK stood high at the
-   input of the bench's clock buffer. EN is now held low for the first 300 ns and CLK starts low. The four
-   runs tried again from their own decks with those changes gave their midpoints.
+   The third whole run, from a clean clone in CI, with the supplies rising from zero while EN was already
+   high and CLK stood high, in track. 20 of the 180 offset runs reported one fault each in their trip search,
+   and which sample failed was not looked at. Two more slow_cold runs stopped with "Timestep too small" 80 ns
+   into the ramp. We changed two things at once, so the cause was not isolated: EN is now held low for the
+   first 300 ns, and CLK starts low, so the boost capacitors charge in a hold phase before the first track.
+   The four runs tried again from their own decks with those changes gave their midpoints, and the next
+   whole run lost none. The circuit itself was not changed, so a power-up with EN already high, or starting
+   in track, can still give a wrong first sample. That case stays open on the pending list.
 
 Time step collapsing in the trip search
    The first whole ``signoff run``, hysteresis at typical with VREF 0.40 V. ngspice stopped with "Timestep
