@@ -2,10 +2,10 @@
 
 * CLOCK AND BIAS
 xclock CLK EN PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB VDD VSS taush_clockgen
-xbias IBIAS EN TAIL LP LN VDD VSS taush_bias
+xbias IBIAS EN TAIL LP LN CASC VDD VSS taush_bias
 
 * DRAWN CORE
-xcore VSENSE VREF OUT PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB TAIL LP LN VDD VSS taush_core
+xcore VSENSE VREF OUT PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB TAIL LP LN CASC VDD VSS taush_core
 
 * WIRE LOADS
 * Routes from the clock generator and the mirror tree to the core, about 60 um each.
@@ -19,4 +19,5 @@ cw_presetb PRESETB VSS 9f
 cw_tail TAIL VSS 9f
 cw_lp LP VSS 9f
 cw_ln LN VSS 9f
+cw_casc CASC VSS 9f
 .ends taush

@@ -1,4 +1,4 @@
-.subckt taush_bias IBIAS EN TAIL LP LN VDD VSS
+.subckt taush_bias IBIAS EN TAIL LP LN CASC VDD VSS
 
 * REFERENCE DIODE
 XMD IBIAS IBIAS VDD VDD sg13_lv_pmos w=1.25u l=1u ng=5 ; five 0.25u/1u units at 50 nA each
@@ -10,6 +10,7 @@ XMD IBIAS IBIAS VDD VDD sg13_lv_pmos w=1.25u l=1u ng=5 ; five 0.25u/1u units at 
 XMT tail_drain IBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=40 ; 40 units for 2.0 uA, weak inversion for 0.15 V headroom
 XMP lp_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA
 XMN ln_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA
+XMC casc_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA into the cascode replica
 
 * ENABLE SWITCHES
 * The switches sit on the drain side so the shared gate line is never pulled to a rail.
@@ -17,5 +18,6 @@ XINV enable_bar EN VDD VSS sg13g2_inv_1
 XST TAIL enable_bar tail_drain VDD sg13_lv_pmos w=2u l=0.5u ng=1 ; a few mV drop at 2 uA
 XSP LP enable_bar lp_drain VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 XSN LN enable_bar ln_drain VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
+XSC CASC enable_bar casc_drain VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 .ends taush_bias

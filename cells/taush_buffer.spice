@@ -11,12 +11,13 @@ XMPL BIAS INN SP VDD sg13_lv_pmos w=1.2u l=0.3u ng=1
 XMPR AMP INP SP VDD sg13_lv_pmos w=1.2u l=0.3u ng=1
 
 * NMOS HALF
-* Long and narrow, so that the tail and the input device in series stay nearly off with the gate at the low
-* decision node (up to 0.91 V at fast_hot). Shorter devices latch into a state with OUT stuck near mid-rail.
-XMNL BIAS INN SN VSS sg13_lv_nmos w=0.15u l=6u ng=1
-XMNR AMP INP SN VSS sg13_lv_nmos w=0.15u l=6u ng=1
-XMNT1 SN BIAS SNM1 VSS sg13_lv_nmos w=0.15u l=6u ng=1
-XMNT2 SNM1 BIAS SNE VSS sg13_lv_nmos w=0.15u l=6u ng=1
+* Narrow, so that the tail and the input device in series stay nearly off with the gate at the low decision node
+* (about 0.9 V at fast_hot). At 2 um long they load DP and DN with a third of the gate area of 6 um devices, which
+* took 20 ns off clock to output at slow_hot.
+XMNL BIAS INN SN VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMNR AMP INP SN VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMNT1 SN BIAS SNM1 VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMNT2 SNM1 BIAS SNE VSS sg13_lv_nmos w=0.15u l=2u ng=1
 XMNE SNE EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT INVERTER

@@ -1,11 +1,11 @@
-.subckt taush_core VSENSE VREF OUT PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB TAIL LP LN VDD VSS
+.subckt taush_core VSENSE VREF OUT PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB TAIL LP LN CASC VDD VSS
 
 * SAMPLING SWITCHES
 xsense VSENSE HS PH1 PH1B PH2 PH2B VDD VSS taush_switch
 xref VREF HR PH1 PH1B PH2 PH2B VDD VSS taush_switch
 
 * COMPARATOR
-xpre HS HR DP DN TAIL LP LN DECIDE DECIDEB VDD VSS taush_preamp
+xpre HS HR DP DN TAIL LP LN CASC DECIDE DECIDEB VDD VSS taush_preamp
 xdec DP DN PRESETB VDD VSS taush_decision
 * The buffer runs only once the preset has let go. A stale sample can pull DP close to VDD while the
 * clamp holds DN there, and the buffer would then read a high state.
@@ -30,4 +30,5 @@ cw_presetb PRESETB VSS 5f
 cw_tail TAIL VSS 4f
 cw_lp LP VSS 3f
 cw_ln LN VSS 3f
+cw_casc CASC VSS 3f
 .ends taush_core

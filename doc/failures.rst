@@ -34,8 +34,54 @@ Buffer output stuck near mid-rail at fast_hot
 
 Decision circuit drawing 6 to 8.5 uA instead of 4 uA
    ``benches/comparator.sp`` at every corner. In weak inversion the mirrors' output conductance makes the
-   drawn 1:2 act as 1:2.7 to 1:3.9. Not fixed in this first cut. The power row is met at 12.5 uW in the CI
-   run of b7ab337, and the stretch row of 8 uW stays on the pending list.
+   drawn 1:2 act as 1:2.7 to 1:3.9. Fixed by the cascoded mirrors below, after which the power bench gave
+   10.0 uW at typical with ``signoff sim`` (12.5 uW before).
+
+Hysteresis not set by the width ratio
+   Finding A1 of the design review. A static sweep of the preamp, the mirrors and the decision circuit in hold
+   (``benches/formula.sp``) gave 0.64 to 0.76 of 2 n U_T ln(W_B / W_A) at the four corners. The target was a
+   ratio within 0.9 to 1.1 at every corner. Three attempts were made, each with ``signoff sim`` or with the
+   decision circuit alone between two ideal current sinks whose ratio was ramped both ways.
+
+   1. Decision devices in weak inversion, W/L of 36 to 45 a side in 2 um by 0.5 um and 3 um by 0.5 um units.
+      The decision circuit alone flipped at 0.65 to 0.70 of ln(W_B / W_A) at fast_hot, worse than the first
+      cut's 0.79, and each decision node carried about 0.35 pF, which would slew for about 290 ns. Rejected.
+   2. Mended mirrors and a scan of the decision units. The 1:2 mirrors were cascoded, with the cascode gate
+      from a replica stack and the diode loads at W/L of 1, which holds the gain within 1.3 to 2.5 % over the
+      decision swing at both trip points. With that, the decision circuit alone is the only large error. Units
+      from 0.15 um to 2 um wide and 0.5 um to 6 um long gave 0.72 to 0.87 at fast_hot and 0.89 to 0.97 at
+      typical in the whole static chain, and every unit larger than about 0.2 um2 pushed clock to output at
+      slow_hot past 120 ns. The chosen 8 and 10 units of 0.15 um by 1 um give 0.96 at typical, 0.99 at
+      slow_cold, 0.94 to 0.95 at slow_hot and 0.80 at fast_hot.
+   3. A level shift of the four gates by a PMOS source follower on each decision node, which keeps the off
+      side dark at the flip. The decision circuit alone then flipped at 0.95 to 0.99 of the ratio at every
+      corner, but the shift took the low decision node to about 0 V at slow_cold, where the mirror cascode
+      needs 0.45 V at 1.08 V. Rejected.
+
+   The cause is in the decision circuit, not in its inversion level. Just before the flip the cross-coupled
+   device on the high side must leave the linear region, so that node drops by its saturation voltage, and
+   the two devices whose gates sit on it then conduct. Their share of the on-side current is about
+   exp(-(V_T - 4 U_T) / (n U_T)) at any inversion level, which reaches 4 to 8 % where the PMOS threshold is
+   lowest (ff, 105 C), and the flip comes at about 1.17 instead of 1.25. A level shift or body bias would
+   mend it and both need headroom that slow_cold does not have. The row formula_ratio stays on the pending
+   list for fast_hot with its best figure, 0.80, and the hysteresis row itself is met there with 18.5 to
+   18.9 mV.
+
+First cascoded mirrors off by 11 % at fast_hot
+   ``benches/formula.sp`` at fast_hot. A wide-swing cascode did not fit the input pair's headroom at 0.15 V
+   inputs, so the cascode gate came from a replica stack of narrow devices at 0.1 uA. The diode loads were
+   still 14 um by 1.75 um, at a V_GS of only 80 mV (2.4 U_T) at fast_hot, where each millivolt between the
+   mirror drain and the diode shows in the gain, and the narrow replica put the drain 35 to 50 mV high. The
+   mirror gain was 2.22 at the trip point. Loads at W/L of 1 put V_GS near 0.2 V there, and the gain came to
+   1.98 to 2.03.
+
+Clock to output near 150 ns at slow_hot
+   Finding A2 of the design review, 147 ns at ss, 1.08 V, 105 C. A trace of the decision nodes showed three
+   parts: the starved mirror gate recovering from the far end of the range, the high decision node slewing
+   about 0.33 V before regeneration, and 30 ns in the buffer. The mirror gates are now shorted together in
+   track, so every decision starts from the midpoint, the decision units are 0.15 um by 1 um, and the buffer's
+   NMOS half is 2 um long instead of 6 um, which takes two thirds of its gate area off DP and DN. The delay
+   bench gave 91.6 ns at slow_hot with ``signoff sim`` on the schematic.
 
 OUT high after EN rises with the input in the band
    ``signoff sim`` of the function bench at typical, 6 errors, all on the three samples after EN rose. The
