@@ -8,33 +8,37 @@ ven en 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd})
 
 * NOMINAL TAIL
 ibias ibias 0 0.25u
-xbias ibias en tail lp ln vdd 0 taush_bias
+xbias ibias en tail lp ln casc vdd 0 taush_bias
 vtail tail 0 0.75
 vlp lp 0 0.3
 vln ln 0 0.3
+vcasc casc 0 0.5
 
 * TAIL AT VDD - 0.15
 ibias2 ibias2 0 0.25u
-xbias2 ibias2 en tail2 lp2 ln2 vdd2 0 taush_bias
+xbias2 ibias2 en tail2 lp2 ln2 casc2 vdd2 0 taush_bias
 vtail2 tail2 0 {vdd-0.15}
 vlp2 lp2 0 0.3
 vln2 ln2 0 0.3
+vcasc2 casc2 0 0.5
 
 * TAIL AT 0.5 V
 ibias3 ibias3 0 0.25u
-xbias3 ibias3 en tail3 lp3 ln3 vdd3 0 taush_bias
+xbias3 ibias3 en tail3 lp3 ln3 casc3 vdd3 0 taush_bias
 vtail3 tail3 0 0.5
 vlp3 lp3 0 0.15
 vln3 ln3 0 0.15
+vcasc3 casc3 0 0.3
 
 .tran 0.5n 6u
 
 .control
-save i(vdd) i(vtail) i(vlp) i(vln) i(vtail2) i(vtail3) i(vlp3)
+save i(vdd) i(vtail) i(vlp) i(vln) i(vcasc) i(vtail2) i(vtail3) i(vlp3)
 run
 let itail = i(vtail)
 let ilp = i(vlp)
 let iln = i(vln)
+let icasc = i(vcasc)
 let itail2 = i(vtail2)
 let itail3 = i(vtail3)
 let ilp3 = i(vlp3)
@@ -44,6 +48,7 @@ let isupply = -i(vdd)
 meas tran i_tail_on avg itail from=2.5u to=2.9u
 meas tran i_lp_on avg ilp from=2.5u to=2.9u
 meas tran i_ln_on avg iln from=2.5u to=2.9u
+meas tran i_casc_on avg icasc from=2.5u to=2.9u
 meas tran i_tail_headroom avg itail2 from=2.5u to=2.9u
 meas tran i_tail_low avg itail3 from=2.5u to=2.9u
 meas tran i_lp_low avg ilp3 from=2.5u to=2.9u

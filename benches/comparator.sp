@@ -28,6 +28,7 @@ xmt7 tail pbias vddp vddp sg13_lv_pmos w=1u l=2u ng=1
 xmt8 tail pbias vddp vddp sg13_lv_pmos w=1u l=2u ng=1
 ilp vddp lp 0.1u
 iln vddp ln 0.1u
+icasc vddp casc 0.1u
 
 * INPUTS
 * Trip mode rides a slow triangle on INP - INN about vcm. Delay mode steps between held samples in track.
@@ -54,7 +55,7 @@ xipr1 prdb prd vdd 0 sg13g2_inv_1
 xipr2 presetb prdb vdd 0 sg13g2_inv_1
 
 * COMPARATOR
-xpre inp inn dp dn tail lp ln ph2 ph2b vddp 0 taush_preamp
+xpre inp inn dp dn tail lp ln casc ph2 ph2b vddp 0 taush_preamp
 xdec dp dn presetb vddd 0 taush_decision
 xbuf dp dn out en vddb 0 taush_buffer
 xff q qn ph2b out vdd vdd 0 sg13g2_dfrbp_1

@@ -125,3 +125,58 @@ sim``, on a copy of the design with the fix taken out, once for each case.
 
 With both fixes in, the same bench gave no error at typical, slow_cold and fast_hot in the CI run of
 b7ab337.
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut was reviewed again by reading its netlists and decks and by short simulations on copies. The
+findings below carry the identifiers A1 to A6 of that review. Each has its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - typical, VREF 0.15 V, a static sweep in hold. The hysteresis was 0.65 to 0.71 of
+       2 n U_T ln(W_B / W_A) with the keep-alive term, because the 1:2 mirrors acted as 1:2.5 to 1:3.8 with
+       their drain voltage and the decision devices flipped short of the width ratio.
+     - serious
+     - The mirrors are cascoded from a replica bias and hold their gain within 2.5 %. The decision units are
+       0.15 um by 1 um at 8 to 10, re-centred for about 18 mV at typical. The decision devices were not put in
+       weak inversion, because that made the flip worse at fast_hot and the nodes too slow (three attempts,
+       in the design failures). The formula holds within 10 % at typical, slow_cold and slow_hot, and gives
+       0.80 at fast_hot, which stays on the pending list.
+     - Formula bench at every corner and both VREF ends, rows formula_ratio and mirror_swing.
+   * - A2
+     - ss, 1.08 V, 105 C, the far rising edge. Clock to output was 147 ns with no corner running the case.
+     - serious
+     - The corner slow_hot joins the locked corners. The mirror gates are shorted together in track, the
+       decision nodes are lighter and the buffer's NMOS half is shorter.
+     - Delay bench at slow_hot on the extracted core, in every CI run.
+   * - A3
+     - EN tied high and the clock running from power-up, input inside the band. The preset sequence's latches
+       power up in any state, and the clamp may never act.
+     - serious
+     - Open. A power-on reset follows in a later change.
+     - Open, on the pending list (powerup_en_high).
+   * - A4
+     - The hysteresis bench's least V_SD of the input pair ran over power-up and EN low, and read -17 to
+       -67 mV.
+     - minor
+     - The minimum is taken over the trip search only.
+     - Hysteresis bench at fast_hot and VREF 0.15 V.
+   * - A5
+     - CI took 2134 s on 8 cores before the fourth corner, the extraction and the faults were added.
+     - serious for verification
+     - The cost of each run was cut, never its samples, corners, range ends or resolution.
+     - The CPU and wall time of the whole CI run, in the closing note of each landing.
+   * - A6
+     - The ramp moves 1.6 mV a cycle with no noise, so any hysteresis above about 2 mV toggles once each way.
+     - minor
+     - Open. A seeded noise on the ramp input follows in a later change.
+     - Open, on the pending list (ramp_noise).
