@@ -2,7 +2,7 @@ CONFIG := signoff/taush.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all test signoff sim lock clean
+.PHONY: all test signoff sim lock layout layout-png clean
 
 all: test signoff
 
@@ -20,6 +20,10 @@ sim:
 
 lock:
 	signoff lock
+
+# The drawn core, build/layout/taush_core.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl
 
 clean:
 	rm -rf build

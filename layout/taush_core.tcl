@@ -1,3 +1,16 @@
+# PREAMP AND DECISION UNITS
+# Generator sizes of one unit (w per finger) and the unit counts; the drawing follows them.
+
+set input_unit {w 4 l 1}            ;# input pair, per side
+set input_units 4
+set load_unit {w 7 l 1.75 nf 2}     ;# diode loads and 1:2 mirrors
+set load_units 1                    ;# per diode load
+set mirror_units 2                  ;# per mirror output
+set decision_unit {w 0.3 l 0.7}
+set diode_units 9                   ;# W_A, per side
+set cross_units 12                  ;# W_B, per side
+set decision_columns 7              ;# units a row in each half
+
 # PROCEDURES
 
 set metal {m1 m2 m3 m4 m5}
@@ -64,6 +77,17 @@ proc sd {inst label} {
     return [list $x $y]
 }
 
+# Both drains of a two-finger device; the right-hand contact carries no label and mirrors D0 about S1
+proc drains {inst} {
+    lassign [pin $inst D0] x0 y
+    lassign [pin $inst S1] x1
+    set y [expr {$y + 0.1 * $::facing($inst)}]
+    set x2 [expr {2 * $x1 - $x0}]
+    via $x0 $y 1 2
+    via $x2 $y 1 2
+    return [list [list $x0 $y] [list $x2 $y]]
+}
+
 proc gate {inst label} {
     lassign [pin $inst $label] x y
     rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
@@ -104,6 +128,36 @@ proc ring {inst corner} {
     return [list $x $y]
 }
 
+# Width of a device's guard ring, from a trial placement
+proc unit_width {type params} {
+    device trial $type 0 0 0 down {*}$params
+    select cell trial
+    lassign [box values] x1 y1 x2 y2
+    delete
+    return [expr {$x2 - $x1 - 0.92}]
+}
+
+# Mirror image of a row pattern, sense and reference sides exchanged
+proc mirrored {pattern} {
+    return [lmap role [lreverse $pattern] {string map {P N N P} $role}]
+}
+
+# Row of units centred on x = 0; the left half is flipped, so that the two halves are mirror images
+proc centred_row {y type params names} {
+    set half [expr {[llength $names] / 2}]
+    set units {}
+    foreach name $names {
+        lappend units [list $name $type [expr {[llength $units] < $half}] [lindex $params 0] {*}[lrange $params 1 end]]
+    }
+    set width [expr {[row 0 $y $units]}]
+    foreach name $names {
+        select cell $name
+        lassign [box values] x1 y1
+        move to [um [expr {$x1 - $width / 2.0}]] [um $y1]
+    }
+    return [expr {$width / 2.0}]
+}
+
 # N-well over the bounding box of a row of pmos, so that rings of different heights leave no notch
 proc well {insts} {
     set boxes {}
@@ -116,6 +170,13 @@ proc well {insts} {
     set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
     set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
     rect nwell $x1 $y1 $x2 $y2
+}
+
+# Gate contact joined to the guard ring beside it
+proc tiegate {inst} {
+    lassign [pin $inst G] x y
+    set ring [edge $inst [expr {$::facing($inst) > 0 ? "b" : "t"}]]
+    rect m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ring
 }
 
 # Source or drain strip joined to the guard ring on the side away from the gate contacts
@@ -199,7 +260,7 @@ proc draw_switch {} {
     set bottom_cap [bottomplate xcb $lane(bottom) 46.5]
 
     # nmos row, gates up to the clock tracks
-    set yn 61.0
+    set yn $sw(yn)
     row 4.0 $yn {
         {xmbot sg13_lv_nmos 1 up w 0.3 l 1}
         {xmzn sg13_lv_nmos 1 up w 0.3 l 0.13}
@@ -211,7 +272,7 @@ proc draw_switch {} {
     }
 
     # pmos row, gates down to the clock tracks; the gate-node load sits in its own well
-    set yp 68.4
+    set yp [expr {$yn + 7.4}]
     device xmcg sg13_lv_pmos 4.6 $yp 0 down w 1.6 l 1
     row 9.6 $yp {
         {xmchg sg13_lv_pmos 0 down w 0.5 l 1}
@@ -311,7 +372,7 @@ proc draw_buffer {} {
         {xmne sg13_lv_nmos 0 down w 0.3 l 0.13}
     }
 
-    foreach {net x} {en 2.6 enb 4.2 vdd 5.4 dn 9.0 bias 11.2 dp 14.4 amp 18.6 out 19.4 vss 21.5} {
+    foreach {net x} {en 2.6 enb 4.2 vdd 5.4 dp 9.0 bias 11.2 dn 14.4 amp 18.6 out 19.4 vss 21.5} {
         set buf(x_$net) $x
     }
 
@@ -364,3 +425,320 @@ proc draw_buffer {} {
     riser $buf(x_vdd) 18.4 $buf(top) 18.4
     riser $buf(x_vss) 7.4 $buf(top) 7.4
 }
+
+
+# PREAMP
+# Centred on x = 0 with the sense side (P) on the left; each half is the mirror image of the other with the
+# sides exchanged. The input pair is a common-centroid row with a dummy at each end, and the diode loads
+# sit among the units of their 1:2 mirrors.
+
+proc draw_preamp {} {
+    global pre input_unit input_units load_unit load_units mirror_units
+
+    # INPUT PAIR, GATES UP
+    set y_input 24.0
+    set half {}
+    for {set i 0} {$i < $input_units} {incr i} {
+        lappend half [expr {$i % 4 == 0 || $i % 4 == 3 ? "inputP" : "inputN"}]
+    }
+    set roles [list dummy {*}$half {*}[mirrored $half] dummy]
+    set k 0
+    set inputs [lmap role $roles {string cat $role [incr k]}]
+    set pre(input_half) [centred_row $y_input sg13_lv_pmos [list up {*}$input_unit] $inputs]
+    well $inputs
+
+    # LOADS AND MIRRORS, GATES DOWN
+    set y_mirror 13.0
+    set half {}
+    for {set i 0} {$i < $mirror_units} {incr i} {lappend half [expr {$i % 2 ? "mirrorN" : "mirrorP"}]}
+    for {set i 0} {$i < $load_units} {incr i} {lappend half [expr {$i % 2 ? "loadN" : "loadP"}]}
+    set k 0
+    set mirrors [lmap role [list {*}$half {*}[mirrored $half]] {string cat $role [incr k]}]
+    set pre(mirror_half) [centred_row $y_mirror sg13_lv_nmos [list down {*}$load_unit] $mirrors]
+
+    # MIRROR SWITCHES, GATES DOWN
+    set y_switch 4.3
+    device xmsp sg13_lv_nmos -5.28 $y_switch 0 down w 0.3 l 0.13
+    device xmspb sg13_lv_pmos -2.6 $y_switch 0 down w 0.3 l 0.13
+    device xmsnb sg13_lv_pmos 2.6 $y_switch 1 down w 0.3 l 0.13
+    device xmsn sg13_lv_nmos 5.28 $y_switch 1 down w 0.3 l 0.13
+    well xmspb
+    well xmsnb
+
+    foreach {net x} {vss -18.0 vdd -18.7 dp -17.3 lp -16.6 ln 16.6 dn 17.3} {set pre(x_$net) $x}
+    foreach {net y} {vdd 1.4 decideb 2.0 decide 2.6 gn 5.8 gp 6.4 ln 7.0 lp 7.6 vss 8.2 \
+                     dn 18.4 dp 19.0 ln_drain 20.0 lp_drain 20.6 hs 27.4 hr 28.0 tail 28.6} {set pre(y_$net) $y}
+
+    # INPUT PAIR WIRING
+    array set gates {P {} N {}}
+    array set drains {P {} N {}}
+    foreach inst $inputs {
+        tie $inst S
+        if {[string match dummy* $inst]} {
+            tie $inst D
+            tiegate $inst
+            continue
+        }
+        set side [string index $inst 5]
+        lappend gates($side) [gate $inst G]
+        lappend drains($side) [sd $inst D]
+    }
+    track $pre(y_hs) $gates(P)
+    track $pre(y_hr) $gates(N)
+    track $pre(y_tail) [list [ring [lindex $inputs 0] tl] [ring [lindex $inputs end] tr]]
+
+    # LOAD AND MIRROR WIRING
+    foreach name {load_gates mirror_gates mirror_drains} {
+        array set $name {P {} N {}}
+    }
+    foreach inst $mirrors {
+        tie $inst S1
+        set role [string trimright $inst 0123456789]
+        set side [string index $role end]
+        set points [list [gate $inst G0] [gate $inst G1]]
+        if {[string match load* $role]} {
+            lappend load_gates($side) {*}$points
+            lappend drains($side) {*}[drains $inst]
+        } else {
+            lappend mirror_gates($side) {*}$points
+            lappend mirror_drains($side) {*}[drains $inst]
+        }
+    }
+    track $pre(y_lp_drain) $drains(P) $pre(x_lp)
+    track $pre(y_ln_drain) $drains(N) $pre(x_ln)
+    track $pre(y_dp) $mirror_drains(P) $pre(x_dp)
+    track $pre(y_dn) $mirror_drains(N) $pre(x_dn)
+
+    # MIRROR GATE WIRING
+    set first [lindex $mirrors 0]
+    set last [lindex $mirrors end]
+    track $pre(y_vss) [list [ring $first bl] [ring $last br] [ring xmsp tl] [ring xmsn tr]] $pre(x_vss) [expr {-$pre(x_vss)}]
+    track $pre(y_lp) [list {*}$load_gates(P) [sd xmsp S] [sd xmspb S]] $pre(x_lp)
+    track $pre(y_ln) [list {*}$load_gates(N) [sd xmsn S] [sd xmsnb S]] $pre(x_ln)
+    track $pre(y_gp) [list {*}$mirror_gates(P) [sd xmsp D] [sd xmspb D]]
+    track $pre(y_gn) [list {*}$mirror_gates(N) [sd xmsn D] [sd xmsnb D]]
+    track $pre(y_decide) [list [gate xmsp G] [gate xmsn G]]
+    track $pre(y_decideb) [list [gate xmspb G] [gate xmsnb G]]
+    track $pre(y_vdd) [list [ring xmspb bl] [ring xmsnb br]] $pre(x_vdd) [expr {-$pre(x_vdd)}]
+    riser $pre(x_lp) $pre(y_lp) $pre(y_lp_drain) $pre(y_lp) $pre(y_lp_drain)
+    riser $pre(x_ln) $pre(y_ln) $pre(y_ln_drain) $pre(y_ln) $pre(y_ln_drain)
+}
+
+# DECISION CIRCUIT
+# Centred on x = 0 with DP on the left. Diode (A) and cross-coupled (B) units are spread evenly along the
+# left half and alternate between the DP and DN sides; the right half is its mirror image with the sides
+# exchanged. Each channel between rows holds a DP and a DN track, which take the drains of the row below
+# and the gates of the row above.
+
+proc draw_decision {} {
+    global dec decision_unit diode_units cross_units decision_columns
+
+    set units [expr {$diode_units + $cross_units}]
+    set half {}
+    set diodes 0
+    set crosses 0
+    for {set i 0} {$i < $units} {incr i} {
+        if {($i + 1) * $diode_units / $units > $diodes} {
+            lappend half [expr {$diodes % 2 ? "diodeN" : "diodeP"}]
+            incr diodes
+        } else {
+            lappend half [expr {$crosses % 2 ? "crossN" : "crossP"}]
+            incr crosses
+        }
+    }
+
+    set pitch 3.4
+    set y0 4.0
+    set rows [expr {($units + $decision_columns - 1) / $decision_columns}]
+    set k 0
+    for {set r 0} {$r < $rows} {incr r} {
+        set part [lrange $half [expr {$r * $decision_columns}] [expr {($r + 1) * $decision_columns - 1}]]
+        set names [lmap role [list {*}[lreverse $part] {*}[mirrored [lreverse $part]]] {string cat $role [incr k]}]
+        set width [centred_row [expr {$y0 + $r * $pitch}] sg13_lv_pmos [list down {*}$decision_unit] $names]
+        lappend row_names $names
+        lappend row_widths $width
+    }
+
+    # preset clamp on DN and its dummy on DP, at the ends of the first row
+    set clamp_width [unit_width sg13_lv_pmos {w 0.6 l 0.3}]
+    set x [expr {[lindex $row_widths 0] + $clamp_width / 2.0}]
+    device xmpred sg13_lv_pmos [expr {-$x}] $y0 1 down w 0.6 l 0.3 glc 0
+    device xmpre sg13_lv_pmos $x $y0 0 down w 0.6 l 0.3 glc 0
+    well [list xmpred xmpre {*}[concat {*}$row_names]]
+
+    set dec(x_dp) -17.3
+    set dec(x_dn) 17.3
+    for {set c 0} {$c <= $rows} {incr c} {
+        set base [expr {$y0 + ($c - 1) * $pitch}]
+        set y(DP,$c) [expr {$base + ($c % 2 ? 1.4 : 2.0)}]
+        set y(DN,$c) [expr {$base + ($c % 2 ? 2.0 : 1.4)}]
+        set points(DP,$c) {}
+        set points(DN,$c) {}
+    }
+    set dec(y_preset) [expr {$y0 - 2.6}]
+    set dec(y_vdd) [expr {$y0 - 3.2}]
+
+    # UNIT WIRING
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach inst [lindex $row_names $r] {
+            tie $inst S
+            set role [string trimright $inst 0123456789]
+            set drain [expr {[string index $role end] eq "P" ? "DP" : "DN"}]
+            set other [expr {$drain eq "DP" ? "DN" : "DP"}]
+            set gate [expr {[string match diode* $role] ? $drain : $other}]
+            lappend points($drain,[expr {$r + 1}]) [sd $inst D]
+            lappend points($gate,$r) [gate $inst G]
+        }
+    }
+    foreach inst {xmpred xmpre} {tie $inst S}
+    lappend points(DP,1) [sd xmpred D]
+    lappend points(DN,1) [sd xmpre D]
+    for {set c 0} {$c <= $rows} {incr c} {
+        track $y(DP,$c) $points(DP,$c) $dec(x_dp)
+        track $y(DN,$c) $points(DN,$c) $dec(x_dn)
+    }
+    set levels(DP) {}
+    set levels(DN) {}
+    for {set c 0} {$c <= $rows} {incr c} {
+        lappend levels(DP) $y(DP,$c)
+        lappend levels(DN) $y(DN,$c)
+    }
+    foreach net {DP DN} {
+        set low [tcl::mathfunc::min {*}$levels($net)]
+        set high [tcl::mathfunc::max {*}$levels($net)]
+        set dec(low_[string tolower $net]) $low
+        set dec(high_[string tolower $net]) $high
+        riser $dec(x_[string tolower $net]) $low $high {*}$levels($net)
+    }
+
+    # WELL TIES
+    # The first row is tied through the clamps; each row above through its end corners to the ring below.
+    set dec(x_preset) 18.0
+    track $dec(y_preset) [list [gate xmpre G]] $dec(x_preset)
+    track $dec(y_vdd) [list [gate xmpred G] [ring xmpred bl] [ring xmpre br]]
+    for {set r 1} {$r < $rows} {incr r} {
+        set below [edge [lindex $row_names $r-1 0] t]
+        foreach {corner end} {bl 0 br end} {
+            lassign [ring [lindex $row_names $r $end] $corner] x corner_y
+            via $x $below 1 2
+            wire m2 0.3 $x $below $x $corner_y
+        }
+    }
+    set dec(top) [expr {$y0 + $rows * $pitch}]
+}
+
+# CORE
+# The sense switch sits on the left and the reference switch, its mirror image, on the right. The comparator
+# stack between them runs from the buffer at the bottom up to the input pair, and the clock and supply
+# lines cross the core above it.
+
+set sw(edge) 19.5                       ;# MIM right edges in the switch cell
+set sw(yn) 66.5                         ;# switch nmos row, above the comparator stack
+foreach {cell draw} {taush_switch draw_switch taush_buffer draw_buffer taush_preamp draw_preamp
+                     taush_decision draw_decision} {
+    cellname create $cell
+    load $cell -silent
+    $draw
+    select top cell
+    set bbox($cell) [box values]
+}
+
+cellname create taush_core
+load taush_core -silent
+
+# Instance with its own origin at x y, or the mirror image of that placement when flip is 1
+proc place {cell name x y flip} {
+    lassign $::bbox($cell) x1 y1 x2
+    box 0 0 0 0
+    getcell $cell
+    identify $name
+    if {$flip} {
+        sideways
+        move to [um [expr {-$x - $x2}]] [um [expr {$y + $y1}]]
+    } else {
+        move to [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+    }
+}
+
+proc portlabel {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+set inner 20.4                          ;# centre line to the switch cells
+set x_switch [expr {-$inner - $sw(width)}]
+set x_buffer -11.7
+set y_decision 23.5
+set y_preamp 37.5
+place taush_switch xsense $x_switch 0 0
+place taush_switch xref $x_switch 0 1
+place taush_buffer xbuf $x_buffer 0 0
+place taush_decision xdec 0 $y_decision 0
+place taush_preamp xpre 0 $y_preamp 0
+
+# CLOCK AND SUPPLY LINES
+foreach net {vss vdd ph1 ph1b ph2 ph2b} {
+    wire m3 0.3 [expr {-$inner - 0.5}] $sw(y_$net) [expr {$inner + 0.5}] $sw(y_$net)
+    portlabel [string toupper $net] m3 0 $sw(y_$net)
+}
+foreach {net level} [list vdd [expr {$y_decision + $dec(y_vdd)}] vdd [expr {$y_preamp + $pre(y_vdd)}] \
+                         vss [expr {$y_preamp + $pre(y_vss)}]] {
+    via [expr {$x_buffer + $buf(x_$net)}] $level 3 4
+}
+foreach net {vdd vss} {
+    set x [expr {$x_buffer + $buf(x_$net)}]
+    riser $x $buf(top) $sw(y_$net) $sw(y_$net)
+}
+
+# HELD INPUTS
+# Each hold capacitor's lane is taken across below the switch transistors and up beside the preamp.
+set y_held 45.0
+set x_gap 19.7
+foreach {side track start} [list -1 hs -8.4 1 hr 8.4] {
+    set lane [expr {$side * -($x_switch + $sw(lane_vout))}]
+    set x [expr {$side * $x_gap}]
+    set y [expr {$y_preamp + $pre(y_$track)}]
+    via $lane $y_held 3 4
+    wire m3 0.3 $lane $y_held $x $y_held
+    riser $x $y_held $y $y_held $y
+    wire m3 0.3 $x $y $start $y
+}
+
+# DECISION NODES AND PRESET
+set y_jog 22.0
+set y_preset 22.6
+foreach {side net} {-1 dp 1 dn} {
+    set x [expr {$x_buffer + $buf(x_$net)}]
+    riser $x $buf(top) $y_jog $y_jog
+    riser $dec(x_$net) $y_jog [expr {$y_decision + $dec(low_$net)}] $y_jog
+    wire m3 0.3 $dec(x_$net) $y_jog $x $y_jog
+    riser $pre(x_$net) [expr {$y_preamp + $pre(y_$net)}] [expr {$y_decision + $dec(high_$net)}] \
+        [expr {$y_preamp + $pre(y_$net)}]
+}
+set x [expr {$x_buffer + $buf(x_en)}]
+riser $x $buf(top) $y_preset $y_preset
+riser $dec(x_preset) $y_preset [expr {$y_decision + $dec(y_preset)}] $y_preset [expr {$y_decision + $dec(y_preset)}]
+wire m3 0.3 $x $y_preset $dec(x_preset) $y_preset
+
+# PORTS
+portlabel VSENSE m4 [expr {$x_switch + $sw(lane_vin)}] 10.0
+portlabel VREF m4 [expr {-$x_switch - $sw(lane_vin)}] 10.0
+portlabel OUT m4 [expr {$x_buffer + $buf(x_out)}] 0.3
+portlabel PRESETB m3 0 $y_preset
+portlabel TAIL m3 0 [expr {$y_preamp + $pre(y_tail)}]
+portlabel DECIDE m3 0 [expr {$y_preamp + $pre(y_decide)}]
+portlabel DECIDEB m3 0 [expr {$y_preamp + $pre(y_decideb)}]
+portlabel LP m4 $pre(x_lp) [expr {$y_preamp + 10.0}]
+portlabel LN m4 $pre(x_ln) [expr {$y_preamp + 10.0}]
+
+select top cell
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "DRC $why: [llength $boxes] ([lindex $boxes 0])"
+}
+file mkdir build/layout
+gds write build/layout/taush_core.gds
+quit -noprompt
