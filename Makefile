@@ -1,6 +1,7 @@
 CONFIG := signoff/taush.toml
 CORNER ?= typical
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all test signoff sim lock layout layout-png clean
 
@@ -24,6 +25,10 @@ lock:
 # The drawn core, build/layout/taush_core.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl
+
+# Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/taush_core_layout.png
 
 clean:
 	rm -rf build

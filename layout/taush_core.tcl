@@ -245,7 +245,9 @@ proc draw_switch {} {
     capacitor xch 18.25 [expr {$e - 9.125}] 23.925
     capacitor xcbot 7 [expr {$e - 3.5}] 38.75
     capacitor xcb 10 [expr {$e - 5}] 49.45
-    foreach {net offset} {vss 1.0 vout 1.7 vin 2.4 bottom 3.1 top 3.8 gate 4.5 transfer 5.2 vdd 5.9} {
+    # Metal4 lanes beside the column. A VSS shield runs between the held node and the input, which would
+    # otherwise couple into the hold capacitor while the input moves in hold.
+    foreach {net offset} {vss 1.0 vout 1.7 shield 2.4 vin 3.1 bottom 3.8 top 4.5 gate 5.2 transfer 5.9 vdd 6.6} {
         set lane($net) [expr {$e + $offset}]
         set sw(lane_$net) $lane($net)
     }
@@ -288,7 +290,7 @@ proc draw_switch {} {
     wire m2 0.2 {*}[sd xmc S] {*}[sd xmd1 D]
     wire m2 0.2 {*}[sd xmd1 S] {*}[sd xmd2 D]
     set y [expr {$yn - 1.4}]
-    track $y [list [sd xmbot S] [sd xmd2 S] [ring xmbot bl] [ring xmin bl] [ring xmd2 br]] $lane(vss)
+    track $y [list [sd xmbot S] [sd xmd2 S] [ring xmbot bl] [ring xmin bl] [ring xmd2 br]] $lane(vss) $lane(shield)
     track [expr {$y - 0.6}] [list $bottom_pair [sd xmin D]] $lane(bottom)
     track [expr {$y - 1.2}] [list [sd xmzn D]] $lane(transfer)
     track [expr {$y - 1.8}] [list $vin_pair] $lane(vin)
@@ -306,7 +308,7 @@ proc draw_switch {} {
     foreach {net offset} {vss 0.6 vdd 1.2 ph1 1.8 ph1b 2.4 ph2 3.0 ph2b 3.6 transfer 4.2} {
         set sw(y_$net) [expr {$y + $offset}]
     }
-    set sw(width) [expr {$e + 6.3}]
+    set sw(width) [expr {$e + 7.0}]
     track $sw(y_vss) [list [gate xmcg G]] 0 $sw(width)
     track $sw(y_vdd) [list [gate xmc G]] 0 $sw(width)
     track $sw(y_ph1) [list [gate xmzn G] [gate xmzh G]] 0 $sw(width)
@@ -329,6 +331,7 @@ proc draw_switch {} {
     set y [expr {$yn - 1.4}]
     riser $lane(vss) [lindex $vss_in 1] $sw(y_vss) $y $sw(y_vss)
     riser $lane(vout) [lindex $vout_cap 1] [expr {$y - 2.4}] [expr {$y - 2.4}]
+    riser $lane(shield) [lindex $vout_cap 1] $y $y
     riser $lane(vin) [lindex $vin_cap 1] [expr {$y - 1.8}] [expr {$y - 1.8}]
     riser $lane(bottom) [lindex $bottom_low 1] [expr {$y - 0.6}] [expr {$y - 0.6}]
     riser $lane(top) [lindex $top_cap 1] [expr {$yp + 4.2}] [expr {$yp + 4.2}]
@@ -570,13 +573,13 @@ proc draw_decision {} {
     set dec(x_dn) 17.3
     for {set c 0} {$c <= $rows} {incr c} {
         set base [expr {$y0 + ($c - 1) * $pitch}]
-        set y(DP,$c) [expr {$base + ($c % 2 ? 1.4 : 2.0)}]
-        set y(DN,$c) [expr {$base + ($c % 2 ? 2.0 : 1.4)}]
+        set y(DP,$c) [expr {$base + ($c % 2 ? 1.3 : 2.1)}]
+        set y(DN,$c) [expr {$base + ($c % 2 ? 2.1 : 1.3)}]
         set points(DP,$c) {}
         set points(DN,$c) {}
     }
-    set dec(y_preset) [expr {$y0 - 2.6}]
-    set dec(y_vdd) [expr {$y0 - 3.2}]
+    set dec(y_preset) [expr {$y0 - 2.8}]
+    set dec(y_vdd) [expr {$y0 - 3.4}]
 
     # UNIT WIRING
     for {set r 0} {$r < $rows} {incr r} {
@@ -696,14 +699,14 @@ foreach net {vdd vss} {
 # Each hold capacitor's lane is taken across below the switch transistors and up beside the preamp.
 set y_held 45.0
 set x_gap 19.7
-foreach {side track start} [list -1 hs -8.4 1 hr 8.4] {
+foreach {side track} {-1 hs 1 hr} {
     set lane [expr {$side * -($x_switch + $sw(lane_vout))}]
     set x [expr {$side * $x_gap}]
     set y [expr {$y_preamp + $pre(y_$track)}]
     via $lane $y_held 3 4
     wire m3 0.3 $lane $y_held $x $y_held
     riser $x $y_held $y $y_held $y
-    wire m3 0.3 $x $y $start $y
+    wire m3 0.3 $x $y 0 $y
 }
 
 # DECISION NODES AND PRESET
