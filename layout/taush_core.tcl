@@ -3,13 +3,14 @@
 
 set input_unit {w 4 l 1}            ;# input pair, per side
 set input_units 4
-set load_unit {w 7 l 1.75 nf 2}     ;# diode loads and 1:2 mirrors
+set load_unit {w 2 l 4 nf 2}        ;# diode loads and 1:2 mirrors
 set load_units 1                    ;# per diode load
 set mirror_units 2                  ;# per mirror output
-set decision_unit {w 0.3 l 0.7}
-set diode_units 9                   ;# W_A, per side
-set cross_units 12                  ;# W_B, per side
-set decision_columns 7              ;# units a row in each half
+set cascode_unit {w 2 l 0.5 nf 2}   ;# one per mirror output
+set decision_unit {w 0.15 l 1}
+set diode_units 8                   ;# W_A, per side
+set cross_units 10                  ;# W_B, per side
+set decision_columns 6              ;# units a row in each half
 
 # PROCEDURES
 
@@ -360,18 +361,18 @@ proc draw_buffer {} {
 
     # input and output nmos, gates up
     set y1 9.0
-    row 1.0 $y1 {
+    row 4.7 $y1 {
         {xmen sg13_lv_nmos 0 up w 0.3 l 0.13}
-        {xmnl sg13_lv_nmos 0 up w 0.15 l 6}
-        {xmnr sg13_lv_nmos 1 up w 0.15 l 6}
+        {xmnl sg13_lv_nmos 0 up w 0.15 l 2}
+        {xmnr sg13_lv_nmos 1 up w 0.15 l 2}
         {xmon sg13_lv_nmos 0 up w 0.15 l 4}
     }
 
     # tail stack, gates down
     set y2 3.0
     row 4.0 $y2 {
-        {xmnt1 sg13_lv_nmos 0 down w 0.15 l 6}
-        {xmnt2 sg13_lv_nmos 0 down w 0.15 l 6}
+        {xmnt1 sg13_lv_nmos 0 down w 0.15 l 2}
+        {xmnt2 sg13_lv_nmos 0 down w 0.15 l 2}
         {xmne sg13_lv_nmos 0 down w 0.3 l 0.13}
     }
 
@@ -432,45 +433,55 @@ proc draw_buffer {} {
 
 # PREAMP
 # Centred on x = 0 with the sense side (P) on the left; each half is the mirror image of the other with the
-# sides exchanged. The input pair is a common-centroid row with a dummy at each end, and the diode loads
-# sit among the units of their 1:2 mirrors.
+# sides exchanged. The input pair is a common-centroid row with a dummy at each end, the diode loads sit among
+# the units of their 1:2 mirrors, and the cascodes close that row at its ends.
 
 proc draw_preamp {} {
-    global pre input_unit input_units load_unit load_units mirror_units
+    global pre input_unit input_units load_unit load_units mirror_units cascode_unit
+
+    foreach {net y} {vdd 0.6 bm_gate 1.2 casc_gate 1.8 decideb 2.4 decide 3.0 gn 5.9 gp 6.5 ln 7.1 lp 7.7 \
+                     vss 8.3 casc 8.9 bm 9.5 dn 13.9 dp 14.5 sn 15.1 sp 15.7 ln_drain 16.3 lp_drain 16.9 \
+                     hs 23.4 tail 24.0 hr 24.6} {set pre(y_$net) $y}
 
     # INPUT PAIR, GATES UP
-    set y_input 24.0
     set half {}
     for {set i 0} {$i < $input_units} {incr i} {
         lappend half [expr {$i % 4 == 0 || $i % 4 == 3 ? "inputP" : "inputN"}]
     }
-    set roles [list dummy {*}$half {*}[mirrored $half] dummy]
     set k 0
-    set inputs [lmap role $roles {string cat $role [incr k]}]
-    set pre(input_half) [centred_row $y_input sg13_lv_pmos [list up {*}$input_unit] $inputs]
+    set inputs [lmap role [list dummy {*}$half {*}[mirrored $half] dummy] {string cat $role [incr k]}]
+    centred_row 20.0 sg13_lv_pmos [list up {*}$input_unit] $inputs
     well $inputs
 
-    # LOADS AND MIRRORS, GATES DOWN
-    set y_mirror 13.0
+    # LOADS, MIRRORS AND CASCODES, GATES DOWN
+    set y_mirror 11.6
     set half {}
     for {set i 0} {$i < $mirror_units} {incr i} {lappend half [expr {$i % 2 ? "mirrorN" : "mirrorP"}]}
     for {set i 0} {$i < $load_units} {incr i} {lappend half [expr {$i % 2 ? "loadN" : "loadP"}]}
     set k 0
     set mirrors [lmap role [list {*}$half {*}[mirrored $half]] {string cat $role [incr k]}]
-    set pre(mirror_half) [centred_row $y_mirror sg13_lv_nmos [list down {*}$load_unit] $mirrors]
+    set width [centred_row $y_mirror sg13_lv_nmos [list down {*}$load_unit] $mirrors]
+    set x [expr {$width + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
+    device cascodeP sg13_lv_nmos [expr {-$x}] $y_mirror 1 down {*}$cascode_unit glc 0
+    device cascodeN sg13_lv_nmos $x $y_mirror 0 down {*}$cascode_unit glc 0
 
-    # MIRROR SWITCHES, GATES DOWN
-    set y_switch 4.3
+    # MIRROR SWITCHES, EQUALISER AND CASCODE BIAS, GATES DOWN
+    set y_switch 4.4
+    device xmeq sg13_lv_nmos -10.0 $y_switch 0 down w 0.3 l 0.13
     device xmsp sg13_lv_nmos -5.28 $y_switch 0 down w 0.3 l 0.13
-    device xmspb sg13_lv_pmos -2.6 $y_switch 0 down w 0.3 l 0.13
-    device xmsnb sg13_lv_pmos 2.6 $y_switch 1 down w 0.3 l 0.13
+    centred_row $y_switch sg13_lv_pmos {down w 0.3 l 0.13} {xmspb xmeqb xmsnb}
     device xmsn sg13_lv_nmos 5.28 $y_switch 1 down w 0.3 l 0.13
-    well xmspb
-    well xmsnb
+    device xmbc sg13_lv_nmos 10.0 $y_switch 0 down w 0.4 l 1
+    device xmbm sg13_lv_nmos 20.3 $y_switch 0 down w 0.5 l 5
+    well {xmspb xmeqb xmsnb}
 
-    foreach {net x} {vss -18.0 vdd -18.7 dp -17.3 lp -16.6 ln 16.6 dn 17.3} {set pre(x_$net) $x}
-    foreach {net y} {vdd 1.4 decideb 2.0 decide 2.6 gn 5.8 gp 6.4 ln 7.0 lp 7.6 vss 8.2 \
-                     dn 18.4 dp 19.0 ln_drain 20.0 lp_drain 20.6 hs 27.4 hr 28.0 tail 28.6} {set pre(y_$net) $y}
+    set edge [expr {$x + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
+    set pre(x_lp) [expr {-$edge - 0.9}]
+    set pre(x_ln) [expr {$edge + 0.9}]
+    set pre(x_dp) [expr {-$edge - 1.6}]
+    set pre(x_dn) [expr {$edge + 1.6}]
+    set pre(x_casc) [expr {$edge - 8.5}]
+    set pre(x_bm) [expr {$edge - 7.8}]
 
     # INPUT PAIR WIRING
     array set gates {P {} N {}}
@@ -490,7 +501,7 @@ proc draw_preamp {} {
     track $pre(y_hr) $gates(N)
     track $pre(y_tail) [list [ring [lindex $inputs 0] tl] [ring [lindex $inputs end] tr]]
 
-    # LOAD AND MIRROR WIRING
+    # LOAD, MIRROR AND CASCODE WIRING
     foreach name {load_gates mirror_gates mirror_drains} {
         array set $name {P {} N {}}
     }
@@ -509,22 +520,31 @@ proc draw_preamp {} {
     }
     track $pre(y_lp_drain) $drains(P) $pre(x_lp)
     track $pre(y_ln_drain) $drains(N) $pre(x_ln)
-    track $pre(y_dp) $mirror_drains(P) $pre(x_dp)
-    track $pre(y_dn) $mirror_drains(N) $pre(x_dn)
+    track $pre(y_sp) [list {*}$mirror_drains(P) [sd cascodeP S1]]
+    track $pre(y_sn) [list {*}$mirror_drains(N) [sd cascodeN S1]]
+    track $pre(y_dp) [drains cascodeP] $pre(x_dp)
+    track $pre(y_dn) [drains cascodeN] $pre(x_dn)
 
-    # MIRROR GATE WIRING
-    set first [lindex $mirrors 0]
-    set last [lindex $mirrors end]
-    track $pre(y_vss) [list [ring $first bl] [ring $last br] [ring xmsp tl] [ring xmsn tr]] $pre(x_vss) [expr {-$pre(x_vss)}]
+    # GATE AND SWITCH WIRING
+    foreach inst {xmbm} {tie $inst S}
+    track $pre(y_vss) [list [ring cascodeP bl] [ring cascodeN br] [ring xmsp tl] [ring xmsn tr] \
+        [ring xmeq tl] [ring xmbc tr] [ring xmbm tr]]
     track $pre(y_lp) [list {*}$load_gates(P) [sd xmsp S] [sd xmspb S]] $pre(x_lp)
     track $pre(y_ln) [list {*}$load_gates(N) [sd xmsn S] [sd xmsnb S]] $pre(x_ln)
-    track $pre(y_gp) [list {*}$mirror_gates(P) [sd xmsp D] [sd xmspb D]]
-    track $pre(y_gn) [list {*}$mirror_gates(N) [sd xmsn D] [sd xmsnb D]]
-    track $pre(y_decide) [list [gate xmsp G] [gate xmsn G]]
-    track $pre(y_decideb) [list [gate xmspb G] [gate xmsnb G]]
-    track $pre(y_vdd) [list [ring xmspb bl] [ring xmsnb br]] $pre(x_vdd) [expr {-$pre(x_vdd)}]
+    track $pre(y_gp) [list {*}$mirror_gates(P) [sd xmsp D] [sd xmspb D] [sd xmeq D] [sd xmeqb D]]
+    track $pre(y_gn) [list {*}$mirror_gates(N) [sd xmsn D] [sd xmsnb D] [sd xmeq S] [sd xmeqb S]]
+    track $pre(y_casc) [list [gate cascodeP G0] [gate cascodeP G1] [gate cascodeN G0] [gate cascodeN G1] \
+        [sd xmbc D]] $pre(x_casc)
+    track $pre(y_bm) [list [sd xmbc S] [sd xmbm D]] $pre(x_bm)
+    track $pre(y_decide) [list [gate xmsp G] [gate xmsn G] [gate xmeqb G]]
+    track $pre(y_decideb) [list [gate xmspb G] [gate xmsnb G] [gate xmeq G]]
+    track $pre(y_casc_gate) [list [gate xmbc G]] $pre(x_casc)
+    track $pre(y_bm_gate) [list [gate xmbm G]] $pre(x_bm)
+    track $pre(y_vdd) [list [ring xmspb bl] [ring xmsnb br]] -7.0 7.0
     riser $pre(x_lp) $pre(y_lp) $pre(y_lp_drain) $pre(y_lp) $pre(y_lp_drain)
     riser $pre(x_ln) $pre(y_ln) $pre(y_ln_drain) $pre(y_ln) $pre(y_ln_drain)
+    riser $pre(x_casc) $pre(y_casc_gate) $pre(y_casc) $pre(y_casc_gate) $pre(y_casc)
+    riser $pre(x_bm) $pre(y_bm_gate) $pre(y_bm) $pre(y_bm_gate) $pre(y_bm)
 }
 
 # DECISION CIRCUIT
@@ -670,11 +690,11 @@ proc portlabel {name layer x y} {
     port make
 }
 
-set inner 20.4                          ;# centre line to the switch cells
+set inner 35.2                          ;# centre line to the switch cells
 set x_switch [expr {-$inner - $sw(width)}]
 set x_buffer -11.7
 set y_decision 23.5
-set y_preamp 37.5
+set y_preamp 38.0
 place taush_switch xsense $x_switch 0 0
 place taush_switch xref $x_switch 0 1
 place taush_buffer xbuf $x_buffer 0 0
@@ -698,7 +718,7 @@ foreach net {vdd vss} {
 # HELD INPUTS
 # Each hold capacitor's lane is taken across below the switch transistors and up beside the preamp.
 set y_held 45.0
-set x_gap 19.7
+set x_gap 34.5
 foreach {side track} {-1 hs 1 hr} {
     set lane [expr {$side * -($x_switch + $sw(lane_vout))}]
     set x [expr {$side * $x_gap}]
@@ -712,13 +732,15 @@ foreach {side track} {-1 hs 1 hr} {
 # DECISION NODES AND PRESET
 set y_jog 22.0
 set y_preset 22.6
+set y_link [expr {$y_decision + $dec(top) + 0.2}]
 foreach {side net} {-1 dp 1 dn} {
     set x [expr {$x_buffer + $buf(x_$net)}]
     riser $x $buf(top) $y_jog $y_jog
     riser $dec(x_$net) $y_jog [expr {$y_decision + $dec(low_$net)}] $y_jog
     wire m3 0.3 $dec(x_$net) $y_jog $x $y_jog
-    riser $pre(x_$net) [expr {$y_preamp + $pre(y_$net)}] [expr {$y_decision + $dec(high_$net)}] \
-        [expr {$y_preamp + $pre(y_$net)}]
+    riser $dec(x_$net) $y_link [expr {$y_decision + $dec(high_$net)}] $y_link
+    riser $pre(x_$net) [expr {$y_preamp + $pre(y_$net)}] $y_link [expr {$y_preamp + $pre(y_$net)}] $y_link
+    wire m3 0.3 $dec(x_$net) $y_link $pre(x_$net) $y_link
 }
 set x [expr {$x_buffer + $buf(x_en)}]
 riser $x $buf(top) $y_preset $y_preset
@@ -735,6 +757,7 @@ portlabel DECIDE m3 0 [expr {$y_preamp + $pre(y_decide)}]
 portlabel DECIDEB m3 0 [expr {$y_preamp + $pre(y_decideb)}]
 portlabel LP m4 $pre(x_lp) [expr {$y_preamp + 10.0}]
 portlabel LN m4 $pre(x_ln) [expr {$y_preamp + 10.0}]
+portlabel CASC m3 0 [expr {$y_preamp + $pre(y_casc)}]
 
 select top cell
 drc check
