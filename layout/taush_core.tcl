@@ -1,0 +1,770 @@
+# PREAMP AND DECISION UNITS
+# Generator sizes of one unit (w per finger) and the unit counts; the drawing follows them.
+
+set input_unit {w 4 l 1}            ;# input pair, per side
+set input_units 4
+set load_unit {w 2 l 4 nf 2}        ;# diode loads and 1:2 mirrors
+set load_units 1                    ;# per diode load
+set mirror_units 2                  ;# per mirror output
+set cascode_unit {w 2 l 0.5 nf 2}   ;# one per mirror output
+set decision_unit {w 0.15 l 1}
+set diode_units 8                   ;# W_A, per side
+set cross_units 10                  ;# W_B, per side
+set decision_columns 6              ;# units a row in each half
+
+# PROCEDURES
+
+set metal {m1 m2 m3 m4 m5}
+set cut {via1 via2 via3 via4}
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Manhattan wire through x y pairs, each end extended by half the width
+proc wire {layer width args} {
+    set h [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# Via stack between metal levels, with larger pads on the levels in between for their least area
+proc via {x y from to} {
+    for {set k $from} {$k <= $to} {incr k} {
+        set h [expr {$k > $from && $k < $to ? 0.19 : 0.15}]
+        rect [lindex $::metal $k-1] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        rect [lindex $::cut $k-1] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Kit device centred on x y, mirrored when flip is 1, with its gate contacts on the side given (down or up).
+# With gate contacts on one side only the generator puts the ring too close to the other gate end (pSD.i,
+# pSD.j), so the ring distance is set by hand.
+proc device {name type x y flip gates args} {
+    set ::facing($name) [expr {$gates eq "up" ? -1 : 1}]
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args viasrc 0 viadrn 0 viagate 0 guard 1 \
+        topc [expr {$gates eq "up"}] botc [expr {$gates ne "up"}] set_y_to_guard 0.4
+    select cell $name
+    if {$flip} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+}
+
+proc pin {inst label} {
+    box -1000um -1000um -1000um -1000um
+    goto $inst/$label
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == -1000} {error "no label $label on $inst"}
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Source or drain via, moved up off the contact row so that its pads clear the gate contact
+proc sd {inst label} {
+    lassign [pin $inst $label] x y
+    set y [expr {$y + 0.1 * $::facing($inst)}]
+    via $x $y 1 2
+    return [list $x $y]
+}
+
+# Both drains of a two-finger device; the right-hand contact carries no label and mirrors D0 about S1
+proc drains {inst} {
+    lassign [pin $inst D0] x0 y
+    lassign [pin $inst S1] x1
+    set y [expr {$y + 0.1 * $::facing($inst)}]
+    set x2 [expr {2 * $x1 - $x0}]
+    via $x0 $y 1 2
+    via $x2 $y 1 2
+    return [list [list $x0 $y] [list $x2 $y]]
+}
+
+proc gate {inst label} {
+    lassign [pin $inst $label] x y
+    rect m1 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    return [list $x $y]
+}
+
+# Devices left to right from x with overlapping guard rings, centred on y. Only the first ring has contacts on
+# its left side, so that no two contacts overlap.
+proc row {x y devices} {
+    set contacts 1
+    foreach entry $devices {
+        lassign $entry name type flip gates
+        device $name $type 0 0 $flip $gates {*}[lrange $entry 4 end] [expr {$flip ? "grc" : "glc"}] $contacts
+        set contacts 0
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        move to [um [expr {$x - 0.46}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+        set x [expr {$x + $x2 - $x1 - 0.92}]
+    }
+    return $x
+}
+
+# Guard ring line of a device on one side (l r b t); the bounding box is the ring grown by 0.46
+proc edge {inst side} {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    return [dict get [list l [expr {$x1 + 0.46}] r [expr {$x2 - 0.46}] \
+        b [expr {$y1 + 0.46}] t [expr {$y2 - 0.46}]] $side]
+}
+
+# Via on a guard ring corner (bl br tl tr)
+proc ring {inst corner} {
+    set x [edge $inst [string index $corner 1]]
+    set y [edge $inst [string index $corner 0]]
+    via $x $y 1 2
+    return [list $x $y]
+}
+
+# Width of a device's guard ring, from a trial placement
+proc unit_width {type params} {
+    device trial $type 0 0 0 down {*}$params
+    select cell trial
+    lassign [box values] x1 y1 x2 y2
+    delete
+    return [expr {$x2 - $x1 - 0.92}]
+}
+
+# Mirror image of a row pattern, sense and reference sides exchanged
+proc mirrored {pattern} {
+    return [lmap role [lreverse $pattern] {string map {P N N P} $role}]
+}
+
+# Row of units centred on x = 0; the left half is flipped, so that the two halves are mirror images
+proc centred_row {y type params names} {
+    set half [expr {[llength $names] / 2}]
+    set units {}
+    foreach name $names {
+        lappend units [list $name $type [expr {[llength $units] < $half}] [lindex $params 0] {*}[lrange $params 1 end]]
+    }
+    set width [expr {[row 0 $y $units]}]
+    foreach name $names {
+        select cell $name
+        lassign [box values] x1 y1
+        move to [um [expr {$x1 - $width / 2.0}]] [um $y1]
+    }
+    return [expr {$width / 2.0}]
+}
+
+# N-well over the bounding box of a row of pmos, so that rings of different heights leave no notch
+proc well {insts} {
+    set boxes {}
+    foreach inst $insts {
+        select cell $inst
+        lappend boxes [box values]
+    }
+    set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# Gate contact joined to the guard ring beside it
+proc tiegate {inst} {
+    lassign [pin $inst G] x y
+    set ring [edge $inst [expr {$::facing($inst) > 0 ? "b" : "t"}]]
+    rect m1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ring
+}
+
+# Source or drain strip joined to the guard ring on the side away from the gate contacts
+proc tie {inst label} {
+    lassign [pin $inst $label] x y
+    set ring [edge $inst [expr {$::facing($inst) > 0 ? "t" : "b"}]]
+    rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ring
+}
+
+# Metal3 track at height y fed by Metal2 risers from the given via points; more x values stretch it
+proc track {y points args} {
+    set xs $args
+    foreach point $points {
+        lassign $point x from
+        rect m2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $y
+        via $x $y 2 3
+        lappend xs $x
+    }
+    wire m3 0.3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+
+# Metal4 riser at x from y1 to y2, with a via to Metal3 at each further height
+proc riser {x y1 y2 args} {
+    wire m4 0.3 $x $y1 $x $y2
+    foreach y $args {via $x $y 3 4}
+}
+
+# MIM capacitor centred on x y
+proc capacitor {name size x y} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+}
+
+# Top plate brought out on TopMetal1 to the right, down to Metal4 at x
+proc topplate {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    rect m6 [expr {$x2 - 1.8}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.31}] [expr {$y - 0.85}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    via $x [expr {$y - 0.6}] 4 5
+    return [list $x [expr {$y - 0.6}]]
+}
+
+# Bottom plate brought out on a Metal5 tab to the right, down to Metal4 at x
+proc bottomplate {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    rect m5 [expr {$x2 - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    via $x $y 4 5
+    return [list $x $y]
+}
+
+# SAMPLING SWITCH
+# Drawn once for the sense channel with the preamp to its right; the reference channel is its mirror image.
+
+proc draw_switch {} {
+    global sw
+
+    # capacitor column, MIM right edges aligned at sw(edge)
+    set e $sw(edge)
+    capacitor xcin 12 [expr {$e - 6}] 6.6
+    capacitor xch 18.25 [expr {$e - 9.125}] 23.925
+    capacitor xcbot 7 [expr {$e - 3.5}] 38.75
+    capacitor xcb 10 [expr {$e - 5}] 49.45
+    # Metal4 lanes beside the column. A VSS shield runs between the held node and the input, which would
+    # otherwise couple into the hold capacitor while the input moves in hold.
+    foreach {net offset} {vss 1.0 vout 1.7 shield 2.4 vin 3.1 bottom 3.8 top 4.5 gate 5.2 transfer 5.9 vdd 6.6} {
+        set lane($net) [expr {$e + $offset}]
+        set sw(lane_$net) $lane($net)
+    }
+
+    set vin_cap [topplate xcin $lane(vin) 9.0]
+    set vss_in [bottomplate xcin $lane(vss) 3.0]
+    set vout_cap [topplate xch $lane(vout) 26.0]
+    set vss_hold [bottomplate xch $lane(vss) 18.0]
+    set bottom_low [topplate xcbot $lane(bottom) 40.0]
+    set vss_bot [bottomplate xcbot $lane(vss) 37.0]
+    set top_cap [topplate xcb $lane(top) 51.5]
+    set bottom_cap [bottomplate xcb $lane(bottom) 46.5]
+
+    # nmos row, gates up to the clock tracks
+    set yn $sw(yn)
+    row 4.0 $yn {
+        {xmbot sg13_lv_nmos 1 up w 0.3 l 1}
+        {xmzn sg13_lv_nmos 1 up w 0.3 l 0.13}
+        {xmin sg13_lv_nmos 0 up w 0.5 l 0.13}
+        {xms sg13_lv_nmos 0 up w 0.5 l 0.13}
+        {xmc sg13_lv_nmos 0 up w 0.5 l 0.5}
+        {xmd1 sg13_lv_nmos 0 up w 0.5 l 0.5}
+        {xmd2 sg13_lv_nmos 0 up w 0.5 l 0.5}
+    }
+
+    # pmos row, gates down to the clock tracks; the gate-node load sits in its own well
+    set yp [expr {$yn + 7.4}]
+    device xmcg sg13_lv_pmos 4.6 $yp 0 down w 1.6 l 1
+    row 9.6 $yp {
+        {xmchg sg13_lv_pmos 0 down w 0.5 l 1}
+        {xmxfer sg13_lv_pmos 0 down w 1 l 0.13}
+        {xmzh sg13_lv_pmos 0 down w 0.3 l 0.5}
+    }
+
+    # NMOS SOURCES AND DRAINS
+    set bottom_pair [sd xmbot D]
+    wire m2 0.2 {*}$bottom_pair {*}[sd xmzn S]
+    set vin_pair [sd xmin S]
+    wire m2 0.2 {*}$vin_pair {*}[sd xms D]
+    wire m2 0.2 {*}[sd xmc S] {*}[sd xmd1 D]
+    wire m2 0.2 {*}[sd xmd1 S] {*}[sd xmd2 D]
+    set y [expr {$yn - 1.4}]
+    track $y [list [sd xmbot S] [sd xmd2 S] [ring xmbot bl] [ring xmin bl] [ring xmd2 br]] $lane(vss) $lane(shield)
+    track [expr {$y - 0.6}] [list $bottom_pair [sd xmin D]] $lane(bottom)
+    track [expr {$y - 1.2}] [list [sd xmzn D]] $lane(transfer)
+    track [expr {$y - 1.8}] [list $vin_pair] $lane(vin)
+    track [expr {$y - 2.4}] [list [sd xms S]] $lane(vout)
+    track [expr {$y - 3.0}] [list [sd xmc D]] $lane(gate)
+
+    # CLOCK AND GATE TRACKS
+    set gate_pair [gate xmin G]
+    wire m2 0.2 {*}$gate_pair {*}[gate xms G]
+    set ph1b_pair [gate xmd1 G]
+    wire m2 0.2 {*}$ph1b_pair {*}[gate xmd2 G]
+    set y [expr {$yn + 1.4}]
+    set sw(y_gate) $y
+    track $y [list $gate_pair] $lane(gate)
+    foreach {net offset} {vss 0.6 vdd 1.2 ph1 1.8 ph1b 2.4 ph2 3.0 ph2b 3.6 transfer 4.2} {
+        set sw(y_$net) [expr {$y + $offset}]
+    }
+    set sw(width) [expr {$e + 7.0}]
+    track $sw(y_vss) [list [gate xmcg G]] 0 $sw(width)
+    track $sw(y_vdd) [list [gate xmc G]] 0 $sw(width)
+    track $sw(y_ph1) [list [gate xmzn G] [gate xmzh G]] 0 $sw(width)
+    track $sw(y_ph1b) [list $ph1b_pair] 0 $sw(width)
+    track $sw(y_ph2) [list [gate xmbot G]] 0 $sw(width)
+    track $sw(y_ph2b) [list [gate xmchg G]] 0 $sw(width)
+    track $sw(y_transfer) [list [gate xmxfer G]] $lane(transfer)
+
+    # PMOS SOURCES, DRAINS AND WELLS
+    tie xmcg D
+    tie xmcg S
+    foreach inst {xmchg xmxfer xmzh} {tie $inst S}
+    set y [expr {$yp + 2.4}]
+    track $y [list [sd xmchg D]] $lane(vdd)
+    track [expr {$y + 0.6}] [list [sd xmxfer D] [ring xmcg tr]] $lane(gate)
+    track [expr {$y + 1.2}] [list [sd xmzh D]] $lane(transfer)
+    track [expr {$y + 1.8}] [list [ring xmchg tl] [ring xmzh tr]] $lane(top)
+
+    # LANES
+    set y [expr {$yn - 1.4}]
+    riser $lane(vss) [lindex $vss_in 1] $sw(y_vss) $y $sw(y_vss)
+    riser $lane(vout) [lindex $vout_cap 1] [expr {$y - 2.4}] [expr {$y - 2.4}]
+    riser $lane(shield) [lindex $vout_cap 1] $y $y
+    riser $lane(vin) [lindex $vin_cap 1] [expr {$y - 1.8}] [expr {$y - 1.8}]
+    riser $lane(bottom) [lindex $bottom_low 1] [expr {$y - 0.6}] [expr {$y - 0.6}]
+    riser $lane(top) [lindex $top_cap 1] [expr {$yp + 4.2}] [expr {$yp + 4.2}]
+    riser $lane(gate) [expr {$y - 3.0}] [expr {$yp + 3.0}] [expr {$y - 3.0}] $sw(y_gate) [expr {$yp + 3.0}]
+    riser $lane(transfer) [expr {$y - 1.2}] [expr {$yp + 3.6}] [expr {$y - 1.2}] $sw(y_transfer) [expr {$yp + 3.6}]
+    riser $lane(vdd) $sw(y_vdd) [expr {$yp + 2.4}] $sw(y_vdd) [expr {$yp + 2.4}]
+}
+
+# BUFFER
+
+proc draw_buffer {} {
+    global buf
+
+    # pmos row on top, gates down
+    set yp 16.0
+    row 6.41 $yp {
+        {xmep sg13_lv_pmos 0 down w 0.3 l 0.13}
+        {xmpe sg13_lv_pmos 1 down w 1.2 l 0.13}
+        {xmpt sg13_lv_pmos 1 down w 1.2 l 0.3}
+        {xmpl sg13_lv_pmos 0 down w 1.2 l 0.3}
+        {xmpr sg13_lv_pmos 1 down w 1.2 l 0.3}
+        {xmpu sg13_lv_pmos 0 down w 0.3 l 0.13}
+        {xmop sg13_lv_pmos 1 down w 0.6 l 0.13}
+    }
+    well {xmep xmpe xmpt xmpl xmpr xmpu xmop}
+
+    # input and output nmos, gates up
+    set y1 9.0
+    row 4.7 $y1 {
+        {xmen sg13_lv_nmos 0 up w 0.3 l 0.13}
+        {xmnl sg13_lv_nmos 0 up w 0.15 l 2}
+        {xmnr sg13_lv_nmos 1 up w 0.15 l 2}
+        {xmon sg13_lv_nmos 0 up w 0.15 l 4}
+    }
+
+    # tail stack, gates down
+    set y2 3.0
+    row 4.0 $y2 {
+        {xmnt1 sg13_lv_nmos 0 down w 0.15 l 2}
+        {xmnt2 sg13_lv_nmos 0 down w 0.15 l 2}
+        {xmne sg13_lv_nmos 0 down w 0.3 l 0.13}
+    }
+
+    foreach {net x} {en 2.6 enb 4.2 vdd 5.4 dp 9.0 bias 11.2 dn 14.4 amp 18.6 out 19.4 vss 21.5} {
+        set buf(x_$net) $x
+    }
+
+    # PMOS SOURCES AND DRAINS
+    foreach inst {xmep xmpe xmpu xmop} {tie $inst S}
+    wire m2 0.2 {*}[sd xmpe D] {*}[sd xmpt S]
+    set sp [sd xmpl S]
+    wire m2 0.2 {*}$sp {*}[sd xmpr S]
+    set amp [sd xmpr D]
+    wire m2 0.2 {*}$amp {*}[sd xmpu D]
+    track 18.4 [list [ring xmep tl] [ring xmop tr]] $buf(x_vdd)
+    track 19.0 [list [sd xmep D]] $buf(x_enb)
+    track 19.0 [list [sd xmpt D] $sp]
+    track 19.6 [list [sd xmpl D]] $buf(x_bias)
+    track 19.6 [list $amp] $buf(x_amp)
+    track 20.2 [list [sd xmop D]] $buf(x_out)
+
+    # GATES
+    track 10.6 [list [gate xmep G] [gate xmpu G] [gate xmen G]] $buf(x_en)
+    track 11.2 [list [gate xmpl G] [gate xmnl G]] $buf(x_dn)
+    track 11.8 [list [gate xmpr G] [gate xmnr G]] $buf(x_dp)
+    track 11.8 [list [gate xmop G] [gate xmon G]] $buf(x_amp)
+    track 12.4 [list [gate xmpt G]] $buf(x_bias)
+    track 12.4 [list [gate xmpe G]] $buf(x_enb)
+    track 1.6 [list [gate xmnt1 G] [gate xmnt2 G]] $buf(x_bias)
+    track 1.0 [list [gate xmne G]] $buf(x_en)
+
+    # NMOS SOURCES AND DRAINS
+    foreach inst {xmen xmon xmne} {tie $inst S}
+    set sn [sd xmnl S]
+    wire m2 0.2 {*}$sn {*}[sd xmnr S]
+    wire m2 0.2 {*}[sd xmnt1 S] {*}[sd xmnt2 D]
+    wire m2 0.2 {*}[sd xmnt2 S] {*}[sd xmne D]
+    track 7.4 [list [ring xmen bl] [ring xmon br] [ring xmnt2 tl]] $buf(x_vss)
+    track 6.8 [list $sn [sd xmnt1 D]]
+    track 6.2 [list [sd xmen D]] $buf(x_enb)
+    track 5.6 [list [sd xmnl D]] $buf(x_bias)
+    track 5.6 [list [sd xmnr D]] $buf(x_amp)
+    track 5.0 [list [sd xmon D]] $buf(x_out)
+
+    # RISERS
+    riser $buf(x_enb) 6.2 19.0 6.2 12.4 19.0
+    riser $buf(x_bias) 1.6 19.6 1.6 5.6 12.4 19.6
+    riser $buf(x_amp) 5.6 19.6 5.6 11.8 19.6
+    riser $buf(x_out) 0 20.2 5.0 20.2
+    set buf(top) 21.0
+    riser $buf(x_en) 1.0 $buf(top) 1.0 10.6
+    riser $buf(x_dn) 11.2 $buf(top) 11.2
+    riser $buf(x_dp) 11.8 $buf(top) 11.8
+    riser $buf(x_vdd) 18.4 $buf(top) 18.4
+    riser $buf(x_vss) 7.4 $buf(top) 7.4
+}
+
+
+# PREAMP
+# Centred on x = 0 with the sense side (P) on the left; each half is the mirror image of the other with the
+# sides exchanged. The input pair is a common-centroid row with a dummy at each end, the diode loads sit among
+# the units of their 1:2 mirrors, and the cascodes close that row at its ends.
+
+proc draw_preamp {} {
+    global pre input_unit input_units load_unit load_units mirror_units cascode_unit
+
+    foreach {net y} {vdd 0.6 bm_gate 1.2 casc_gate 1.8 decideb 2.4 decide 3.0 gn 5.9 gp 6.5 ln 7.1 lp 7.7 \
+                     vss 8.3 casc 8.9 bm 9.5 dn 13.9 dp 14.5 sn 15.1 sp 15.7 ln_drain 16.3 lp_drain 16.9 \
+                     hs 23.4 tail 24.0 hr 24.6} {set pre(y_$net) $y}
+
+    # INPUT PAIR, GATES UP
+    set half {}
+    for {set i 0} {$i < $input_units} {incr i} {
+        lappend half [expr {$i % 4 == 0 || $i % 4 == 3 ? "inputP" : "inputN"}]
+    }
+    set k 0
+    set inputs [lmap role [list dummy {*}$half {*}[mirrored $half] dummy] {string cat $role [incr k]}]
+    centred_row 20.0 sg13_lv_pmos [list up {*}$input_unit] $inputs
+    well $inputs
+
+    # LOADS, MIRRORS AND CASCODES, GATES DOWN
+    set y_mirror 11.6
+    set half {}
+    for {set i 0} {$i < $mirror_units} {incr i} {lappend half [expr {$i % 2 ? "mirrorN" : "mirrorP"}]}
+    for {set i 0} {$i < $load_units} {incr i} {lappend half [expr {$i % 2 ? "loadN" : "loadP"}]}
+    set k 0
+    set mirrors [lmap role [list {*}$half {*}[mirrored $half]] {string cat $role [incr k]}]
+    set width [centred_row $y_mirror sg13_lv_nmos [list down {*}$load_unit] $mirrors]
+    set x [expr {$width + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
+    device cascodeP sg13_lv_nmos [expr {-$x}] $y_mirror 1 down {*}$cascode_unit glc 0
+    device cascodeN sg13_lv_nmos $x $y_mirror 0 down {*}$cascode_unit glc 0
+
+    # MIRROR SWITCHES, EQUALISER AND CASCODE BIAS, GATES DOWN
+    set y_switch 4.4
+    device xmeq sg13_lv_nmos -10.0 $y_switch 0 down w 0.3 l 0.13
+    device xmsp sg13_lv_nmos -5.28 $y_switch 0 down w 0.3 l 0.13
+    centred_row $y_switch sg13_lv_pmos {down w 0.3 l 0.13} {xmspb xmeqb xmsnb}
+    device xmsn sg13_lv_nmos 5.28 $y_switch 1 down w 0.3 l 0.13
+    device xmbc sg13_lv_nmos 10.0 $y_switch 0 down w 0.4 l 1
+    device xmbm sg13_lv_nmos 20.3 $y_switch 0 down w 0.5 l 5
+    well {xmspb xmeqb xmsnb}
+
+    set edge [expr {$x + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
+    set pre(x_lp) [expr {-$edge - 0.9}]
+    set pre(x_ln) [expr {$edge + 0.9}]
+    set pre(x_dp) [expr {-$edge - 1.6}]
+    set pre(x_dn) [expr {$edge + 1.6}]
+    set pre(x_casc) [expr {$edge - 8.5}]
+    set pre(x_bm) [expr {$edge - 7.8}]
+
+    # INPUT PAIR WIRING
+    array set gates {P {} N {}}
+    array set drains {P {} N {}}
+    foreach inst $inputs {
+        tie $inst S
+        if {[string match dummy* $inst]} {
+            tie $inst D
+            tiegate $inst
+            continue
+        }
+        set side [string index $inst 5]
+        lappend gates($side) [gate $inst G]
+        lappend drains($side) [sd $inst D]
+    }
+    track $pre(y_hs) $gates(P)
+    track $pre(y_hr) $gates(N)
+    track $pre(y_tail) [list [ring [lindex $inputs 0] tl] [ring [lindex $inputs end] tr]]
+
+    # LOAD, MIRROR AND CASCODE WIRING
+    foreach name {load_gates mirror_gates mirror_drains} {
+        array set $name {P {} N {}}
+    }
+    foreach inst $mirrors {
+        tie $inst S1
+        set role [string trimright $inst 0123456789]
+        set side [string index $role end]
+        set points [list [gate $inst G0] [gate $inst G1]]
+        if {[string match load* $role]} {
+            lappend load_gates($side) {*}$points
+            lappend drains($side) {*}[drains $inst]
+        } else {
+            lappend mirror_gates($side) {*}$points
+            lappend mirror_drains($side) {*}[drains $inst]
+        }
+    }
+    track $pre(y_lp_drain) $drains(P) $pre(x_lp)
+    track $pre(y_ln_drain) $drains(N) $pre(x_ln)
+    track $pre(y_sp) [list {*}$mirror_drains(P) [sd cascodeP S1]]
+    track $pre(y_sn) [list {*}$mirror_drains(N) [sd cascodeN S1]]
+    track $pre(y_dp) [drains cascodeP] $pre(x_dp)
+    track $pre(y_dn) [drains cascodeN] $pre(x_dn)
+
+    # GATE AND SWITCH WIRING
+    foreach inst {xmbm} {tie $inst S}
+    track $pre(y_vss) [list [ring cascodeP bl] [ring cascodeN br] [ring xmsp tl] [ring xmsn tr] \
+        [ring xmeq tl] [ring xmbc tr] [ring xmbm tr]]
+    track $pre(y_lp) [list {*}$load_gates(P) [sd xmsp S] [sd xmspb S]] $pre(x_lp)
+    track $pre(y_ln) [list {*}$load_gates(N) [sd xmsn S] [sd xmsnb S]] $pre(x_ln)
+    track $pre(y_gp) [list {*}$mirror_gates(P) [sd xmsp D] [sd xmspb D] [sd xmeq D] [sd xmeqb D]]
+    track $pre(y_gn) [list {*}$mirror_gates(N) [sd xmsn D] [sd xmsnb D] [sd xmeq S] [sd xmeqb S]]
+    track $pre(y_casc) [list [gate cascodeP G0] [gate cascodeP G1] [gate cascodeN G0] [gate cascodeN G1] \
+        [sd xmbc D]] $pre(x_casc)
+    track $pre(y_bm) [list [sd xmbc S] [sd xmbm D]] $pre(x_bm)
+    track $pre(y_decide) [list [gate xmsp G] [gate xmsn G] [gate xmeqb G]]
+    track $pre(y_decideb) [list [gate xmspb G] [gate xmsnb G] [gate xmeq G]]
+    track $pre(y_casc_gate) [list [gate xmbc G]] $pre(x_casc)
+    track $pre(y_bm_gate) [list [gate xmbm G]] $pre(x_bm)
+    track $pre(y_vdd) [list [ring xmspb bl] [ring xmsnb br]] -7.0 7.0
+    riser $pre(x_lp) $pre(y_lp) $pre(y_lp_drain) $pre(y_lp) $pre(y_lp_drain)
+    riser $pre(x_ln) $pre(y_ln) $pre(y_ln_drain) $pre(y_ln) $pre(y_ln_drain)
+    riser $pre(x_casc) $pre(y_casc_gate) $pre(y_casc) $pre(y_casc_gate) $pre(y_casc)
+    riser $pre(x_bm) $pre(y_bm_gate) $pre(y_bm) $pre(y_bm_gate) $pre(y_bm)
+}
+
+# DECISION CIRCUIT
+# Centred on x = 0 with DP on the left. Diode (A) and cross-coupled (B) units are spread evenly along the
+# left half and alternate between the DP and DN sides; the right half is its mirror image with the sides
+# exchanged. Each channel between rows holds a DP and a DN track, which take the drains of the row below
+# and the gates of the row above.
+
+proc draw_decision {} {
+    global dec decision_unit diode_units cross_units decision_columns
+
+    set units [expr {$diode_units + $cross_units}]
+    set half {}
+    set diodes 0
+    set crosses 0
+    for {set i 0} {$i < $units} {incr i} {
+        if {($i + 1) * $diode_units / $units > $diodes} {
+            lappend half [expr {$diodes % 2 ? "diodeN" : "diodeP"}]
+            incr diodes
+        } else {
+            lappend half [expr {$crosses % 2 ? "crossN" : "crossP"}]
+            incr crosses
+        }
+    }
+
+    set pitch 3.4
+    set y0 4.0
+    set rows [expr {($units + $decision_columns - 1) / $decision_columns}]
+    set k 0
+    for {set r 0} {$r < $rows} {incr r} {
+        set part [lrange $half [expr {$r * $decision_columns}] [expr {($r + 1) * $decision_columns - 1}]]
+        set names [lmap role [list {*}[lreverse $part] {*}[mirrored [lreverse $part]]] {string cat $role [incr k]}]
+        set width [centred_row [expr {$y0 + $r * $pitch}] sg13_lv_pmos [list down {*}$decision_unit] $names]
+        lappend row_names $names
+        lappend row_widths $width
+    }
+
+    # preset clamp on DN and its dummy on DP, at the ends of the first row
+    set clamp_width [unit_width sg13_lv_pmos {w 0.6 l 0.3}]
+    set x [expr {[lindex $row_widths 0] + $clamp_width / 2.0}]
+    device xmpred sg13_lv_pmos [expr {-$x}] $y0 1 down w 0.6 l 0.3 glc 0
+    device xmpre sg13_lv_pmos $x $y0 0 down w 0.6 l 0.3 glc 0
+    well [list xmpred xmpre {*}[concat {*}$row_names]]
+
+    set dec(x_dp) -17.3
+    set dec(x_dn) 17.3
+    for {set c 0} {$c <= $rows} {incr c} {
+        set base [expr {$y0 + ($c - 1) * $pitch}]
+        set y(DP,$c) [expr {$base + ($c % 2 ? 1.3 : 2.1)}]
+        set y(DN,$c) [expr {$base + ($c % 2 ? 2.1 : 1.3)}]
+        set points(DP,$c) {}
+        set points(DN,$c) {}
+    }
+    set dec(y_preset) [expr {$y0 - 2.8}]
+    set dec(y_vdd) [expr {$y0 - 3.4}]
+
+    # UNIT WIRING
+    for {set r 0} {$r < $rows} {incr r} {
+        foreach inst [lindex $row_names $r] {
+            tie $inst S
+            set role [string trimright $inst 0123456789]
+            set drain [expr {[string index $role end] eq "P" ? "DP" : "DN"}]
+            set other [expr {$drain eq "DP" ? "DN" : "DP"}]
+            set gate [expr {[string match diode* $role] ? $drain : $other}]
+            lappend points($drain,[expr {$r + 1}]) [sd $inst D]
+            lappend points($gate,$r) [gate $inst G]
+        }
+    }
+    foreach inst {xmpred xmpre} {tie $inst S}
+    lappend points(DP,1) [sd xmpred D]
+    lappend points(DN,1) [sd xmpre D]
+    for {set c 0} {$c <= $rows} {incr c} {
+        track $y(DP,$c) $points(DP,$c) $dec(x_dp)
+        track $y(DN,$c) $points(DN,$c) $dec(x_dn)
+    }
+    set levels(DP) {}
+    set levels(DN) {}
+    for {set c 0} {$c <= $rows} {incr c} {
+        lappend levels(DP) $y(DP,$c)
+        lappend levels(DN) $y(DN,$c)
+    }
+    foreach net {DP DN} {
+        set low [tcl::mathfunc::min {*}$levels($net)]
+        set high [tcl::mathfunc::max {*}$levels($net)]
+        set dec(low_[string tolower $net]) $low
+        set dec(high_[string tolower $net]) $high
+        riser $dec(x_[string tolower $net]) $low $high {*}$levels($net)
+    }
+
+    # WELL TIES
+    # The first row is tied through the clamps; each row above through its end corners to the ring below.
+    set dec(x_preset) 18.0
+    track $dec(y_preset) [list [gate xmpre G]] $dec(x_preset)
+    track $dec(y_vdd) [list [gate xmpred G] [ring xmpred bl] [ring xmpre br]]
+    for {set r 1} {$r < $rows} {incr r} {
+        set below [edge [lindex $row_names $r-1 0] t]
+        foreach {corner end} {bl 0 br end} {
+            lassign [ring [lindex $row_names $r $end] $corner] x corner_y
+            via $x $below 1 2
+            wire m2 0.3 $x $below $x $corner_y
+        }
+    }
+    set dec(top) [expr {$y0 + $rows * $pitch}]
+}
+
+# CORE
+# The sense switch sits on the left and the reference switch, its mirror image, on the right. The comparator
+# stack between them runs from the buffer at the bottom up to the input pair, and the clock and supply
+# lines cross the core above it.
+
+set sw(edge) 19.5                       ;# MIM right edges in the switch cell
+set sw(yn) 66.5                         ;# switch nmos row, above the comparator stack
+foreach {cell draw} {taush_switch draw_switch taush_buffer draw_buffer taush_preamp draw_preamp
+                     taush_decision draw_decision} {
+    cellname create $cell
+    load $cell -silent
+    $draw
+    select top cell
+    set bbox($cell) [box values]
+}
+
+cellname create taush_core
+load taush_core -silent
+
+# Instance with its own origin at x y, or the mirror image of that placement when flip is 1
+proc place {cell name x y flip} {
+    lassign $::bbox($cell) x1 y1 x2
+    box 0 0 0 0
+    getcell $cell
+    identify $name
+    if {$flip} {
+        sideways
+        move to [um [expr {-$x - $x2}]] [um [expr {$y + $y1}]]
+    } else {
+        move to [um [expr {$x + $x1}]] [um [expr {$y + $y1}]]
+    }
+}
+
+proc portlabel {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+set inner 35.2                          ;# centre line to the switch cells
+set x_switch [expr {-$inner - $sw(width)}]
+set x_buffer -11.7
+set y_decision 23.5
+set y_preamp 38.0
+place taush_switch xsense $x_switch 0 0
+place taush_switch xref $x_switch 0 1
+place taush_buffer xbuf $x_buffer 0 0
+place taush_decision xdec 0 $y_decision 0
+place taush_preamp xpre 0 $y_preamp 0
+
+# CLOCK AND SUPPLY LINES
+foreach net {vss vdd ph1 ph1b ph2 ph2b} {
+    wire m3 0.3 [expr {-$inner - 0.5}] $sw(y_$net) [expr {$inner + 0.5}] $sw(y_$net)
+    portlabel [string toupper $net] m3 0 $sw(y_$net)
+}
+foreach {net level} [list vdd [expr {$y_decision + $dec(y_vdd)}] vdd [expr {$y_preamp + $pre(y_vdd)}] \
+                         vss [expr {$y_preamp + $pre(y_vss)}]] {
+    via [expr {$x_buffer + $buf(x_$net)}] $level 3 4
+}
+foreach net {vdd vss} {
+    set x [expr {$x_buffer + $buf(x_$net)}]
+    riser $x $buf(top) $sw(y_$net) $sw(y_$net)
+}
+
+# HELD INPUTS
+# Each hold capacitor's lane is taken across below the switch transistors and up beside the preamp.
+set y_held 45.0
+set x_gap 34.5
+foreach {side track} {-1 hs 1 hr} {
+    set lane [expr {$side * -($x_switch + $sw(lane_vout))}]
+    set x [expr {$side * $x_gap}]
+    set y [expr {$y_preamp + $pre(y_$track)}]
+    via $lane $y_held 3 4
+    wire m3 0.3 $lane $y_held $x $y_held
+    riser $x $y_held $y $y_held $y
+    wire m3 0.3 $x $y 0 $y
+}
+
+# DECISION NODES AND PRESET
+set y_jog 22.0
+set y_preset 22.6
+set y_link [expr {$y_decision + $dec(top) + 0.2}]
+foreach {side net} {-1 dp 1 dn} {
+    set x [expr {$x_buffer + $buf(x_$net)}]
+    riser $x $buf(top) $y_jog $y_jog
+    riser $dec(x_$net) $y_jog [expr {$y_decision + $dec(low_$net)}] $y_jog
+    wire m3 0.3 $dec(x_$net) $y_jog $x $y_jog
+    riser $dec(x_$net) $y_link [expr {$y_decision + $dec(high_$net)}] $y_link
+    riser $pre(x_$net) [expr {$y_preamp + $pre(y_$net)}] $y_link [expr {$y_preamp + $pre(y_$net)}] $y_link
+    wire m3 0.3 $dec(x_$net) $y_link $pre(x_$net) $y_link
+}
+set x [expr {$x_buffer + $buf(x_en)}]
+riser $x $buf(top) $y_preset $y_preset
+riser $dec(x_preset) $y_preset [expr {$y_decision + $dec(y_preset)}] $y_preset [expr {$y_decision + $dec(y_preset)}]
+wire m3 0.3 $x $y_preset $dec(x_preset) $y_preset
+
+# PORTS
+portlabel VSENSE m4 [expr {$x_switch + $sw(lane_vin)}] 10.0
+portlabel VREF m4 [expr {-$x_switch - $sw(lane_vin)}] 10.0
+portlabel OUT m4 [expr {$x_buffer + $buf(x_out)}] 0.3
+portlabel PRESETB m3 0 $y_preset
+portlabel TAIL m3 0 [expr {$y_preamp + $pre(y_tail)}]
+portlabel DECIDE m3 0 [expr {$y_preamp + $pre(y_decide)}]
+portlabel DECIDEB m3 0 [expr {$y_preamp + $pre(y_decideb)}]
+portlabel LP m4 $pre(x_lp) [expr {$y_preamp + 10.0}]
+portlabel LN m4 $pre(x_ln) [expr {$y_preamp + 10.0}]
+portlabel CASC m3 0 [expr {$y_preamp + $pre(y_casc)}]
+
+select top cell
+drc check
+drc catchup
+foreach {why boxes} [drc listall why] {
+    puts "DRC $why: [llength $boxes] ([lindex $boxes 0])"
+}
+file mkdir build/layout
+gds write build/layout/taush_core.gds
+quit -noprompt
