@@ -7,7 +7,7 @@ TAUSH held differential value 400 ns into hold, and the bootstrap devices' large
 
 .control
 set num_threads=1
-save v(sense_src) v(ref_src) v(xdut.xcore.hs) v(xdut.xcore.hr) v(vsense) v(vdd) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b) v(xdut.xcore.xsense.gate) v(xdut.xcore.xsense.top) v(xdut.xcore.xsense.bottom) v(xdut.xcore.xsense.transfer) v(xdut.xcore.xsense.cascode) v(xdut.xcore.xsense.stack)
+save v(sense_src) v(ref_src) v(xdut.xcore.hs) v(xdut.xcore.hr) v(vsense) v(vdd) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b) v(xdut.xcore.xsense_gate) v(xdut.xcore.xsense_top) v(xdut.xcore.xsense_bottom) v(xdut.xcore.xsense_transfer) v(xdut.xcore.xsense_cascode) v(xdut.xcore.xsense_stack)
 tran 1n 5u 0 10n
 
 * HELD ERROR
@@ -27,11 +27,11 @@ echo "error_mv = $&error4"
 * The spread between the highest and lowest of a device's four terminals, over the whole run.
 let n_in = v(vsense)
 let n_out = v(xdut.xcore.hs)
-let n_gate = v(xdut.xcore.xsense.gate)
-let n_top = v(xdut.xcore.xsense.top)
-let n_bottom = v(xdut.xcore.xsense.bottom)
-let n_transfer = v(xdut.xcore.xsense.transfer)
-let n_cascode = v(xdut.xcore.xsense.cascode)
+let n_gate = v(xdut.xcore.xsense_gate)
+let n_top = v(xdut.xcore.xsense_top)
+let n_bottom = v(xdut.xcore.xsense_bottom)
+let n_transfer = v(xdut.xcore.xsense_transfer)
+let n_cascode = v(xdut.xcore.xsense_cascode)
 let n_vdd = v(vdd)
 let n_vss = v(vdd)*0
 let n_ph1 = v(xdut.ph1)

@@ -4,9 +4,18 @@ TAUSH buffer start-up, a 100 us supply ramp against a 10 ns step, in each decisi
 .include fixture.spice
 .include inputs.spice
 
+* TAIL CURRENT PROBE
+* The extracted core keeps no device names, so a copy of the buffer's PMOS tail device carries its current here.
+* Ideal buffers give the copy the tail's own terminal voltages, and nothing is drawn from the core.
+esource copy_source 0 xdut.xcore.xbuf_spe 0 1
+egate copy_gate 0 xdut.xcore.xbuf_bias 0 1
+edrain copy_drain 0 xdut.xcore.xbuf_sp 0 1
+vcopy copy_source copy_source_sense 0
+xtail_copy copy_drain copy_gate copy_source_sense vdd sg13_lv_pmos w=1.2u l=0.3u ng=1
+
 .control
 set num_threads=1
-save @n.xdut.xcore.xbuf.xmpt.nsg13_lv_pmos[ids] v(xdut.xcore.xbuf.bias) v(out)
+save i(vcopy) v(xdut.xcore.xbuf_bias) v(out)
 let vddv = @vdd[dc]
 let vr = @vref_src[dc]
 let ramps = vector(2)
@@ -30,8 +39,8 @@ while run < 4
   let tstop = rise + 5u
   let tfrom = rise + 3u
   tran 1n $&tstop 0 10n
-  meas tran buffer_current avg @n.xdut.xcore.xbuf.xmpt.nsg13_lv_pmos[ids] from=$&tfrom to=$&tstop
-  meas tran bias_node avg v(xdut.xcore.xbuf.bias) from=$&tfrom to=$&tstop
+  meas tran buffer_current avg i(vcopy) from=$&tfrom to=$&tstop
+  meas tran bias_node avg v(xdut.xcore.xbuf_bias) from=$&tfrom to=$&tstop
   let current[run] = buffer_current
   let bias[run] = bias_node
   let run = run + 1

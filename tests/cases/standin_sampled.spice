@@ -29,8 +29,12 @@ bdp dp VSS v = v(late)
 bdn dn VSS v = v(VDD) - v(late)
 bhs hs VSS v = v(VSENSE) + 0.5m
 bhr hr VSS v = v(VREF)
-xsense VSENSE standin_switch
-xref VREF standin_switch
+bsense_gate xsense_gate 0 v = v(VSENSE) + 0.9
+bsense_top xsense_top 0 v = v(VSENSE) + 1.0
+bsense_bottom xsense_bottom 0 v = v(VSENSE)
+bsense_transfer xsense_transfer 0 v = v(VSENSE)
+bsense_cascode xsense_cascode 0 v = 0.6
+bref_gate xref_gate 0 v = v(VREF) + 0.9
 .model standin_adc adc_bridge(in_low=0.59 in_high=0.61)
 .model standin_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .model standin_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)
@@ -38,11 +42,3 @@ xref VREF standin_switch
 .model standin_dac dac_bridge(out_low=0 out_high=1.2 t_rise=1e-12 t_fall=1e-12)
 .ends standin_core
 
-* Switch nodes at fixed offsets from the input, so that each device's largest terminal-pair voltage is known.
-.subckt standin_switch IN
-bgate gate 0 v = v(IN) + 0.9
-btop top 0 v = v(IN) + 1.0
-bbottom bottom 0 v = v(IN)
-btransfer transfer 0 v = v(IN)
-bcascode cascode 0 v = 0.6
-.ends standin_switch
