@@ -3,17 +3,20 @@ CORNER ?= typical
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all test signoff sim lock layout layout-png clean
+CORE := signoff/taush_core.toml
+
+.PHONY: all test signoff sim lock layout extraction layout-png crossings clean
 
 all: test signoff
 
 # Known-answer tests of the benches' own measurement code
 test:
+	$(PYTHON) tests/test_merge_parallel.py
 	$(PYTHON) tests/run_tests.py
 
-# The whole sign-off run, every bench at every corner
-signoff:
-	signoff run $(CONFIG)
+# The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
+signoff: extraction
+	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
 
 # One bench at one corner while designing, for example: make sim BENCH=hysteresis CORNER=slow_cold
 sim:
@@ -25,6 +28,14 @@ lock:
 # The drawn core, build/layout/taush_core.gds
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl
+
+# Magic's extraction of the core with its parallel fingers merged, which both configurations simulate.
+# signoff extract reads a copy of the core's configuration without the extracted key, which names this output.
+extraction: layout
+	mkdir -p build
+	grep -v '^extracted' $(CORE) > build/magic_extraction.toml
+	signoff extract build/magic_extraction.toml taush_core
+	$(PYTHON) layout/merge_parallel.py build/extracted/taush_core.spice build/extracted/taush_core.merged.spice
 
 # Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
 layout-png: layout
