@@ -27,7 +27,10 @@ lock:
 
 # The drawn core, build/layout/taush_core.gds
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl \
+	  > build/layout/magic.log 2>&1 || { tail -40 build/layout/magic.log; exit 1; }
+	grep -A3 "DRC CIF" build/layout/magic.log | tail -n +2
 
 # Magic's extraction of the core with its parallel fingers merged, which both configurations simulate.
 # signoff extract reads a copy of the core's configuration without the extracted key, which names this output.
@@ -40,6 +43,18 @@ extraction: layout
 # Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/taush_core_layout.png
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; logs in build/crossings
+CROSSINGS := ff_1v08_105c ff_1v32_m40c ss_1v32_m40c ss_1v08_m40c_bcs ff_1v32_105c_wcs
+CROSSING_BENCHES := switch formula buffer bias clockgen hold hysteresis
+
+crossings: extraction
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$$corner/$$bench \
+	    > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
+	  grep -h "^$$bench $$corner\|^row\|missed\|error" build/crossings/$$corner.$$bench.log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
