@@ -2,6 +2,7 @@ TAUSH output levels in both decision states, the buffer driven by the real decis
 .param vsense=0.21 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 .include inputs.spice
 
 .control

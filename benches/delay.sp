@@ -2,6 +2,7 @@ TAUSH clock to output with 5 mV of overdrive, both edges, from inside the band a
 .param vsense=0.25 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host.spice
 .include inputs.spice
 
 .control

@@ -3,7 +3,6 @@
 * at full supply it fails at slow_cold for some mismatch samples.
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vaux aux 0 dc {vdd} pwl(0 0 100n {vdd})
-vhost host 0 dc {vdd} pwl(0 0 100n {vdd})
 
 * CLOCK, ENABLE AND BIAS CURRENT
 * Sample k is taken on the falling edge of CLK at k us. EN is held low for the first 300 ns, as a host
@@ -16,6 +15,6 @@ ven_start en_src en_held pwl(0 {-vdd} 300n {-vdd} 301n 0)
 xenbuf en en_src aux 0 sg13g2_buf_1
 iibias ibias 0 dc 0.25u pwl(0 0 100n 0.25u)
 
-* DETECTOR AND HOST FLIP-FLOP
+* DETECTOR
+* OUT and CLK are loaded by host.spice, the host flip-flop, or by host_load.spice, its pin capacitance.
 xdut vsense vref clk en ibias out vdd 0 taush
-xhost q qn clk out host host 0 sg13g2_dfrbp_1

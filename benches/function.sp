@@ -2,6 +2,7 @@ TAUSH whole-circuit function with the host flip-flop at VREF 0.15 V and 0.40 V
 .param vsense=0.15 vref=0.15
 .include ../cells/taush.spice
 .include fixture.spice
+.include host.spice
 .include inputs.spice
 
 .control

@@ -3,6 +3,7 @@ TAUSH held differential value 400 ns into hold, and the bootstrap devices' large
 .param swsoa=1
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 .include inputs.spice
 
 .control

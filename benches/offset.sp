@@ -2,6 +2,7 @@ TAUSH trip midpoint by clocked bisection, one mismatch sample a run
 .param vsense=0.25 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 .include inputs.spice
 
 .control

@@ -2,6 +2,7 @@ TAUSH supply power at 1 MS/s, and the supply current with EN low
 .param vsense=0.27 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 .include inputs.spice
 
 .control

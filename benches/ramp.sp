@@ -2,6 +2,7 @@ TAUSH 100-cycle slow ramp through both trip points at VREF 0.36 V
 .param vref=0.36
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 
 * SENSOR RAMP AND REFERENCE, 10 KOHM EACH
 * 50 cycles up from -40 mV to +40 mV and 50 down, after two settling cycles.

@@ -2,6 +2,7 @@ TAUSH buffer start-up, a 100 us supply ramp against a 10 ns step, in each decisi
 .param vsense=0.25 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host_load.spice
 .include inputs.spice
 
 * TAIL CURRENT PROBE
@@ -33,7 +34,6 @@ while run < 4
   alter vsense_src dc = $&vs
   alter @vdd[pwl] = [ 0 0 $&rise $&vddv ]
   alter @vaux[pwl] = [ 0 0 $&rise $&vddv ]
-  alter @vhost[pwl] = [ 0 0 $&rise $&vddv ]
   alter @ven_src[pwl] = [ 0 0 $&rise $&vddv ]
   alter @iibias[pwl] = [ 0 0 $&rise 0.25u ]
   let tstop = rise + 5u

@@ -5,15 +5,19 @@
 * The two searches share the samples: in the low state the next sample tests the upper trip point, in the
 * high state the lower one, so a flip moves the other search on. A restore sample at the far end of the span
 * sets the state only where one search is done and the other needs the other state.
+* Each search starts in the bracket of plus and minus 25 mV, which takes 9 samples to 0.1 mV where the whole
+* span takes 10. A search that closes on an end of the bracket that it never tested goes on from there to
+* the end of the span, so a trip point beyond 25 mV costs samples but is still found.
 let vddv = @vdd[dc]
 let vr = @vref_src[dc]
 let span = 40m
+let bracket = 25m
 let resolution = 0.1m
 let lastsample = k + 60
-let upper_lo = -span
-let upper_hi = span
-let lower_lo = -span
-let lower_hi = span
+let upper_lo = -bracket
+let upper_hi = bracket
+let lower_lo = -bracket
+let lower_hi = bracket
 let upper_done = 0
 let lower_done = 0
 let upper = 0
@@ -55,9 +59,25 @@ dowhile (upper_done + lower_done) < 2
   end
   if (upper_hi - upper_lo) le resolution
     let upper_done = 1
+    if upper_hi eq bracket
+      let upper_hi = span
+      let upper_done = 0
+    end
+    if upper_lo eq -bracket
+      let upper_lo = -span
+      let upper_done = 0
+    end
   end
   if (lower_hi - lower_lo) le resolution
     let lower_done = 1
+    if lower_hi eq bracket
+      let lower_hi = span
+      let lower_done = 0
+    end
+    if lower_lo eq -bracket
+      let lower_lo = -span
+      let lower_done = 0
+    end
   end
 
   let kind = 0
@@ -88,8 +108,14 @@ dowhile (upper_done + lower_done) < 2
   end
 end
 
-* A search that never saw a flip inside the span found no trip point.
+* A search that closed on an end of the span found no trip point.
 if upper_hi ge span
+  let faults = faults + 1
+end
+if upper_lo le -span
+  let faults = faults + 1
+end
+if lower_hi ge span
   let faults = faults + 1
 end
 if lower_lo le -span

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 import re
 import subprocess
 import sys
@@ -28,6 +29,9 @@ CASES_RUN = [
     ("hold", "standin_sampled", {"error_mv": (0.5, 0.02), "bootstrap_max_v": (1.4, 0.01), "xmxfer_max_v": (1.0, 0.01),
                                  "xmzn_max_v": (0.4, 0.01)}),
     ("offset", "standin_stuck", {"midpoint_mv": "failed"}),
+    ("hysteresis", "standin_high", {"upper_mv": (35.0, 0.1), "lower_mv": (27.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
+    ("hysteresis", "standin_low", {"upper_mv": (-27.0, 0.1), "lower_mv": (-35.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
+    ("hysteresis", "standin_beyond", {"hysteresis_mv": "failed"}),
 ]
 
 # The configuration's own simulator options, so that the stand-ins run as the sign-off runs do.
@@ -128,11 +132,12 @@ def main():
     print(f"checker self-test: {'ok' if not problems else problems}")
     passed, failed = (passed + 1, failed) if not problems else (passed, failed + 1)
     wanted = sys.argv[1:]
-    with tempfile.TemporaryDirectory() as folder:
-        for bench, standin, expected in CASES_RUN:
-            if wanted and bench not in wanted:
-                continue
-            problems = run(bench, standin, expected, folder)
+    chosen = [case for case in CASES_RUN if not wanted or case[0] in wanted]
+    # Two cases at a time, each ngspice on one thread, so that make test takes two cores.
+    with tempfile.TemporaryDirectory() as folder, ThreadPoolExecutor(max_workers=2) as pool:
+        results = [pool.submit(run, bench, standin, expected, folder) for bench, standin, expected in chosen]
+        for (bench, standin, _), result in zip(chosen, results):
+            problems = result.result()
             print(f"{bench} on {standin}: {'ok' if not problems else '; '.join(problems)}", flush=True)
             passed, failed = (passed + 1, failed) if not problems else (passed, failed + 1)
     print(f"{passed} passed, {failed} failed")
