@@ -15,6 +15,8 @@ tran 1n 100u 0 10n
 if faults > 0
   echo "clock_to_out_ns = failed"
 end
+echo "upper_mv = $&upper_mv"
+echo "lower_mv = $&lower_mv"
 
 * SEQUENCE
 * Near: the sample before sits 2 mV inside the band. Far: it sits at the other end of the input range.

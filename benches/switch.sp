@@ -234,6 +234,7 @@ let vsoa = 0.5*(vsoa+soa_md1+abs(vsoa-soa_md1))
 let vsoa = 0.5*(vsoa+soa_md2+abs(vsoa-soa_md2))
 let vsoa = 0.5*(vsoa+soa_mcg+abs(vsoa-soa_mcg))
 echo "soa_max = $&vsoa"
+rusage time
 
 .endc
 .end

@@ -127,3 +127,32 @@ Host flip-flop changing with its clock low
    a sample read late in the hold phase was sometimes wrong. Tighter steps and truncation error helped in
    some runs and not in others. The benches now read the flip-flop 50 ns after it takes a sample, before
    OUT can move again.
+
+Sign-off run over its CPU budget
+   The whole ``signoff run`` on the extracted core needed about 340 CPU-minutes, where a 2-core CI machine
+   allows about 200. The 180 offset runs were two thirds of it, at 76 CPU-seconds each at typical. Each cut
+   was compared with ``signoff sim`` at typical (delay also at slow_hot), offset with three mismatch samples
+   at both ends of the range and the same seeds before and after.
+
+   * The trip search starts in a bracket of plus and minus 25 mV and goes on to the 40 mV end of the span
+     only when it closes on an end that it never tested. It takes 19 to 22 samples in place of 21 to 22
+     for the same 0.1 mV. A trip point beyond the span, or a search that runs out of samples, is still a
+     fault, and the stand-in tests cover each way out of the bracket.
+   * Benches that never read Q load OUT and CLK with the flip-flop's pin capacitance (2.8 fF and 3.4 fF)
+     in place of the flip-flop, which saves about a fifth of the CPU time of a clocked sample. The delay
+     and function benches keep the flip-flop.
+   * The same benches set trtol=3, which saves another quarter. trtol=1 stays wherever the flip-flop is
+     simulated.
+
+   Trip points and offset midpoints moved by 0.07 mV at most. Clock to output moved by 0.7 to 0.9 ns at
+   typical and by up to 1.7 ns at slow_hot. That follows from the 5 mV overdrive being placed from trip
+   points known to 0.1 mV: at slow_hot the delay changes by about 15 ns per mV of overdrive, and the two
+   searches ended 0.09 mV (upper) and 0.11 mV (lower) apart. Hold error moved by 0.002 mV, the bootstrap
+   voltage by 1.3 mV and power by 0.002 uW, and the ramp, function and start-up figures did not change.
+
+   Three other cuts were tried on one offset sample and dropped:
+
+   * trtol=5 was 15 % slower than trtol=3, because more steps were rejected.
+   * A 50 ns maximum step in place of 10 ns saved nothing, since the step between clock edges is set by
+     the truncation error of the decision circuit and not by the limit.
+   * KLU in place of the default sparse solver was 60 % slower.
