@@ -152,7 +152,7 @@ Sign-off run over its CPU budget
 
    Three other cuts were tried on one offset sample and dropped:
 
-   * trtol=5 was 15 % slower than trtol=3, because more steps were rejected.
-   * A 50 ns maximum step in place of 10 ns saved nothing, since the step between clock edges is set by
-     the truncation error of the decision circuit and not by the limit.
+   * trtol=5 was 15 % slower than trtol=3. The cause was not looked at.
+   * A 50 ns maximum step in place of 10 ns saved nothing, so the limit is not what sets the step between
+     the clock edges.
    * KLU in place of the default sparse solver was 60 % slower.
