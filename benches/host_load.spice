@@ -5,6 +5,6 @@
 cd_host out 0 2.8f
 cclk_host clk 0 3.4f
 
-* The configuration's trtol=1 is there for the flip-flop's latches. Without them, trtol=3 moves no trip point
-* by more than 0.05 mV and saves a quarter of the time points.
+* The configuration's trtol=1 is there for the flip-flop's latches. Without them, trtol=3 gave the same offset
+* midpoints for a quarter less CPU time.
 .options trtol=3
