@@ -2,6 +2,7 @@ TAUSH clock to output with 5 mV of overdrive, both edges, from inside the band a
 .param vsense=0.25 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
+.include host.spice
 .include inputs.spice
 
 .control
@@ -14,6 +15,8 @@ tran 1n 100u 0 10n
 if faults > 0
   echo "clock_to_out_ns = failed"
 end
+echo "upper_mv = $&upper_mv"
+echo "lower_mv = $&lower_mv"
 
 * SEQUENCE
 * Near: the sample before sits 2 mV inside the band. Far: it sits at the other end of the input range.
