@@ -54,7 +54,9 @@ crossings: extraction
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner -j 2 --out build/crossings/$$corner/$$bench \
 	    > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
 	  grep -h "^$$bench $$corner\|^row\|missed\|error" build/crossings/$$corner.$$bench.log; \
-	done; done; exit $$status
+	done; done; \
+	$(PYTHON) crossings/report.py build/crossings doc/crossings_figures.rst "$$(git rev-parse --short HEAD)" \
+	  "$(CROSSINGS)" "$(CROSSING_BENCHES)" || status=1; exit $$status
 
 clean:
 	rm -rf build
