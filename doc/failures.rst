@@ -156,3 +156,11 @@ Sign-off run over its CPU budget
    * A 50 ns maximum step in place of 10 ns saved nothing, so the limit is not what sets the step between
      the clock edges.
    * KLU in place of the default sparse solver was 60 % slower.
+   * reltol=1e-3 in place of 1e-4 in the offset deck gave the same midpoints in three of four runs and
+     saved about a third of their time, but the fourth (typical, VREF 0.15 V, sample 1) stopped with
+     "Timestep too small" at the kit clock buffer 4.5 us into the run, and its search failed. The
+     configuration keeps 1e-4.
+
+   The extraction is simulated with its parallel fingers merged into one instance each (108 transistors
+   into 59), which cut an offset run at typical from about 41 to 33 to 40 CPU-seconds with the same
+   midpoints to the last digit of the search.
