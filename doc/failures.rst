@@ -161,6 +161,10 @@ Sign-off run over its CPU budget
      "Timestep too small" at the kit clock buffer 4.5 us into the run, and its search failed. The
      configuration keeps 1e-4.
 
-   The extraction is simulated with its parallel fingers merged into one instance each (108 transistors
-   into 59), which cut an offset run at typical from about 41 to 33 to 40 CPU-seconds with the same
-   midpoints to the last digit of the search.
+   The extraction is simulated with its parallel fingers merged into one multi-finger instance each (108
+   transistors into 59). Offset runs at typical took 33 to 40 CPU-seconds merged against 53 to 65 s
+   unmerged, two at a time on a loaded machine in both cases. A first merge gave the fingers to m in place of
+   ng. The kit's model then applied its 4 nm width spread to each 0.15 um finger of the decision devices,
+   three times the spread that the schematic's device gets, and the midpoints of the same seeds moved by up
+   to 4.5 mV. With ng the merged core gave the unmerged hysteresis to the last digit of the search at
+   typical (19.24 and 18.85 mV).

@@ -26,9 +26,10 @@ def parameters(text):
 
 
 # Fingers on the same four nets (drain and source either way round) with the same model, w and l become one
-# instance with m fingers and the mean junction areas and perimeters, so the totals stay. The kit's mismatch
-# model divides each instance's threshold and mobility spread by sqrt(m l w), so a merged device keeps the
-# spread of its fingers taken together.
+# instance of the summed width with ng fingers and the summed junction areas and perimeters, which is how the
+# schematic gives a multi-finger device. The kit's mismatch model then draws its spread once for the whole
+# device, as it does for the schematic. With m in place of ng the 4 nm width spread would act on each
+# 0.15 um finger and triple the decision devices' current mismatch.
 def merge(lines):
     groups = OrderedDict()
     out = []
@@ -62,10 +63,10 @@ def merge(lines):
         members = groups[item]
         words = [f"XM{count}", drain, gate, source, body, model]
         for key in SUMMED:
-            mean = sum(number(v.get(key, "0")) for v in members) / len(members)
-            words.append(f"{key}={mean:.6g}")
-        words += [f"{k}={v}" for k, v in fixed]
-        words.append(f"m={len(members)}")
+            words.append(f"{key}={sum(number(v.get(key, '0')) for v in members):.6g}")
+        for key, value in fixed:
+            words.append(f"w={number(value) * len(members):.6g}" if key == "w" else f"{key}={value}")
+        words.append(f"ng={len(members)}")
         text.append(" ".join(words))
         count += 1
     return text

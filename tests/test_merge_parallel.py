@@ -33,13 +33,13 @@ def main():
     results = []
 
     # SAME NETS EITHER WAY ROUND
-    merged = [line for line in mos if line.endswith("m=3")]
+    merged = [line for line in mos if line.endswith("ng=3")]
     results.append(check("three fingers on the same nets merge, drain and source swapped in one", len(merged) == 1))
     if merged:
         values = dict(item.split("=") for item in merged[0].split()[6:])
         ad, as_ = float(values["ad"]), float(values["as"])
-        results.append(check("junction areas keep their totals", abs(ad * 3 - 0.4e-12) < 1e-17
-                             and abs(as_ * 3 - 0.8e-12) < 1e-17))
+        results.append(check("junction areas and widths are summed", abs(ad - 0.4e-12) < 1e-17
+                             and abs(as_ - 0.8e-12) < 1e-17 and abs(float(values["w"]) - 0.45e-6) < 1e-12))
         results.append(check("drain and source stay apart", merged[0].split()[1:4] == ["a", "g", "b"]))
 
     # DIFFERENT GATE OR WIDTH
