@@ -165,6 +165,7 @@ Sign-off run over its CPU budget
    transistors into 59). Offset runs at typical took 33 to 40 CPU-seconds merged against 53 to 65 s
    unmerged, two at a time on a loaded machine in both cases. A first merge gave the fingers to m in place of
    ng. The kit's model then applied its 4 nm width spread to each 0.15 um finger of the decision devices,
-   three times the spread that the schematic's device gets, and the midpoints of the same seeds moved by up
-   to 4.5 mV. With ng the merged core gave the unmerged hysteresis to the last digit of the search at
-   typical (19.24 and 18.85 mV).
+   three times the spread that the schematic's device gets. With ng the merged core gave the unmerged
+   hysteresis to the last digit of the search at typical (19.24 and 18.85 mV). A seed gives another offset
+   sample merged than unmerged (3.03 and 2.49 mV against -1.22 and 3.61 mV at VREF 0.15 V), because the
+   kit's draws fall on other instances, so only the 30-sample statistic compares.
