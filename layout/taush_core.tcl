@@ -8,9 +8,7 @@ set load_units 1                    ;# per diode load
 set mirror_units 2                  ;# per mirror output
 set cascode_unit {w 2 l 0.5 nf 2}   ;# one per mirror output
 set decision_unit {w 0.15 l 1}
-set diode_units 8                   ;# W_A, per side
-set cross_units 10                  ;# W_B, per side
-set decision_columns 6              ;# units a row in each half
+set decision_row {AP AP BP BP BP BP BP AP AP}  ;# finger pairs of the DP row, 8 A and 10 B fingers
 
 # PROCEDURES
 
@@ -129,13 +127,17 @@ proc ring {inst corner} {
     return [list $x $y]
 }
 
-# Width of a device's guard ring, from a trial placement
-proc unit_width {type params} {
+# Width and height of a device's guard ring, from a trial placement
+proc unit_size {type params} {
     device trial $type 0 0 0 down {*}$params
     select cell trial
     lassign [box values] x1 y1 x2 y2
     delete
-    return [expr {$x2 - $x1 - 0.92}]
+    return [list [expr {$x2 - $x1 - 0.92}] [expr {$y2 - $y1 - 0.92}]]
+}
+
+proc unit_width {type params} {
+    return [lindex [unit_size $type $params] 0]
 }
 
 # Mirror image of a row pattern, sense and reference sides exchanged
@@ -433,14 +435,15 @@ proc draw_buffer {} {
 
 # PREAMP
 # Centred on x = 0 with the sense side (P) on the left; each half is the mirror image of the other with the
-# sides exchanged. The input pair is a common-centroid row with a dummy at each end, the diode loads sit among
-# the units of their 1:2 mirrors, and the cascodes close that row at its ends.
+# sides exchanged. From the bottom up: the cascodes with their bias replica, the loads and 1:2 mirrors with
+# the mirror units interdigitated in the middle, the mirror switches, and the common-centroid input pair with
+# a dummy at each end.
 
 proc draw_preamp {} {
-    global pre input_unit input_units load_unit load_units mirror_units cascode_unit
+    global pre buf x_buffer input_unit input_units load_unit load_units mirror_units cascode_unit
 
-    foreach {net y} {vdd 0.6 bm_gate 1.2 casc_gate 1.8 decideb 2.4 decide 3.0 gn 5.9 gp 6.5 ln 7.1 lp 7.7 \
-                     vss 8.3 casc 8.9 bm 9.5 dn 13.9 dp 14.5 sn 15.1 sp 15.7 ln_drain 16.3 lp_drain 16.9 \
+    foreach {net y} {bm 0.3 casc 0.9 dp 4.1 dn 4.1 sp 5.0 sn 5.6 gn 8.8 gp 9.4 ln 10.0 lp 10.6 vss 11.2 \
+                     decide 14.1 decideb 14.7 vdd 15.3 ln_drain 16.3 lp_drain 16.9 \
                      hs 23.4 tail 24.0 hr 24.6} {set pre(y_$net) $y}
 
     # INPUT PAIR, GATES UP
@@ -453,35 +456,35 @@ proc draw_preamp {} {
     centred_row 20.0 sg13_lv_pmos [list up {*}$input_unit] $inputs
     well $inputs
 
-    # LOADS, MIRRORS AND CASCODES, GATES DOWN
-    set y_mirror 11.6
+    # LOADS AND MIRRORS, GATES UP
+    # The loads close the row at its ends and the mirror units alternate in the middle, which keeps the
+    # mirror gate and output tracks to half the row.
+    set y_mirror 6.55
     set half {}
-    for {set i 0} {$i < $mirror_units} {incr i} {lappend half [expr {$i % 2 ? "mirrorN" : "mirrorP"}]}
     for {set i 0} {$i < $load_units} {incr i} {lappend half [expr {$i % 2 ? "loadN" : "loadP"}]}
+    for {set i 0} {$i < $mirror_units} {incr i} {lappend half [expr {$i % 2 ? "mirrorP" : "mirrorN"}]}
     set k 0
     set mirrors [lmap role [list {*}$half {*}[mirrored $half]] {string cat $role [incr k]}]
-    set width [centred_row $y_mirror sg13_lv_nmos [list down {*}$load_unit] $mirrors]
-    set x [expr {$width + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
-    device cascodeP sg13_lv_nmos [expr {-$x}] $y_mirror 1 down {*}$cascode_unit glc 0
-    device cascodeN sg13_lv_nmos $x $y_mirror 0 down {*}$cascode_unit glc 0
+    set width [centred_row $y_mirror sg13_lv_nmos [list up {*}$load_unit] $mirrors]
 
-    # MIRROR SWITCHES, EQUALISER AND CASCODE BIAS, GATES DOWN
-    set y_switch 4.4
-    device xmeq sg13_lv_nmos -10.0 $y_switch 0 down w 0.3 l 0.13
-    device xmsp sg13_lv_nmos -5.28 $y_switch 0 down w 0.3 l 0.13
-    centred_row $y_switch sg13_lv_pmos {down w 0.3 l 0.13} {xmspb xmeqb xmsnb}
-    device xmsn sg13_lv_nmos 5.28 $y_switch 1 down w 0.3 l 0.13
-    device xmbc sg13_lv_nmos 10.0 $y_switch 0 down w 0.4 l 1
-    device xmbm sg13_lv_nmos 20.3 $y_switch 0 down w 0.5 l 5
+    # CASCODES AND REPLICA, GATES DOWN
+    # The rings close up under the mirror row, which ties them.
+    set y_cascode [expr {[edge [lindex $mirrors 0] b] - [lindex [unit_size sg13_lv_nmos $cascode_unit] 1] / 2.0}]
+    set x [expr {-[unit_width sg13_lv_nmos {w 0.4 l 1}] - [unit_width sg13_lv_nmos $cascode_unit]}]
+    row $x $y_cascode [list {xmbc sg13_lv_nmos 0 down w 0.4 l 1 gtc 0} \
+        [list cascodeP sg13_lv_nmos 1 down {*}$cascode_unit gtc 0] \
+        [list cascodeN sg13_lv_nmos 0 down {*}$cascode_unit gtc 0] {xmbm sg13_lv_nmos 0 down w 0.5 l 5 gtc 0}]
+
+    # MIRROR SWITCHES AND EQUALISER, GATES UP
+    set y_switch 12.7
+    device xmeq sg13_lv_nmos -10.0 $y_switch 0 up w 0.3 l 0.13
+    device xmsp sg13_lv_nmos -5.28 $y_switch 0 up w 0.3 l 0.13
+    centred_row $y_switch sg13_lv_pmos {up w 0.3 l 0.13} {xmspb xmeqb xmsnb}
+    device xmsn sg13_lv_nmos 5.28 $y_switch 1 up w 0.3 l 0.13
     well {xmspb xmeqb xmsnb}
 
-    set edge [expr {$x + [unit_width sg13_lv_nmos $cascode_unit] / 2.0}]
-    set pre(x_lp) [expr {-$edge - 0.9}]
-    set pre(x_ln) [expr {$edge + 0.9}]
-    set pre(x_dp) [expr {-$edge - 1.6}]
-    set pre(x_dn) [expr {$edge + 1.6}]
-    set pre(x_casc) [expr {$edge - 8.5}]
-    set pre(x_bm) [expr {$edge - 7.8}]
+    set pre(x_lp) [expr {-$width - 0.9}]
+    set pre(x_ln) [expr {$width + 0.9}]
 
     # INPUT PAIR WIRING
     array set gates {P {} N {}}
@@ -501,7 +504,7 @@ proc draw_preamp {} {
     track $pre(y_hr) $gates(N)
     track $pre(y_tail) [list [ring [lindex $inputs 0] tl] [ring [lindex $inputs end] tr]]
 
-    # LOAD, MIRROR AND CASCODE WIRING
+    # LOAD AND MIRROR WIRING
     foreach name {load_gates mirror_gates mirror_drains} {
         array set $name {P {} N {}}
     }
@@ -520,134 +523,114 @@ proc draw_preamp {} {
     }
     track $pre(y_lp_drain) $drains(P) $pre(x_lp)
     track $pre(y_ln_drain) $drains(N) $pre(x_ln)
+
+    # CASCODE WIRING
+    # The decision node tracks reach out to the buffer inputs, where the risers from the decision circuit land.
     track $pre(y_sp) [list {*}$mirror_drains(P) [sd cascodeP S1]]
     track $pre(y_sn) [list {*}$mirror_drains(N) [sd cascodeN S1]]
-    track $pre(y_dp) [drains cascodeP] $pre(x_dp)
-    track $pre(y_dn) [drains cascodeN] $pre(x_dn)
+    track $pre(y_dp) [drains cascodeP] [expr {$x_buffer + $buf(x_dp)}]
+    track $pre(y_dn) [drains cascodeN] [expr {$x_buffer + $buf(x_dn)}]
+    track $pre(y_casc) [list [gate cascodeP G0] [gate cascodeP G1] [gate cascodeN G0] [gate cascodeN G1] \
+        [gate xmbc G] [sd xmbc D]]
+    tie xmbm S
+    track $pre(y_bm) [list [sd xmbc S] [sd xmbm D] [gate xmbm G]]
 
     # GATE AND SWITCH WIRING
-    foreach inst {xmbm} {tie $inst S}
-    track $pre(y_vss) [list [ring cascodeP bl] [ring cascodeN br] [ring xmsp tl] [ring xmsn tr] \
-        [ring xmeq tl] [ring xmbc tr] [ring xmbm tr]]
+    track $pre(y_vss) [list [ring [lindex $mirrors 0] tl] [ring [lindex $mirrors end] tr] \
+        [ring xmsp bl] [ring xmsn br] [ring xmeq bl]]
     track $pre(y_lp) [list {*}$load_gates(P) [sd xmsp S] [sd xmspb S]] $pre(x_lp)
     track $pre(y_ln) [list {*}$load_gates(N) [sd xmsn S] [sd xmsnb S]] $pre(x_ln)
     track $pre(y_gp) [list {*}$mirror_gates(P) [sd xmsp D] [sd xmspb D] [sd xmeq D] [sd xmeqb D]]
     track $pre(y_gn) [list {*}$mirror_gates(N) [sd xmsn D] [sd xmsnb D] [sd xmeq S] [sd xmeqb S]]
-    track $pre(y_casc) [list [gate cascodeP G0] [gate cascodeP G1] [gate cascodeN G0] [gate cascodeN G1] \
-        [sd xmbc D]] $pre(x_casc)
-    track $pre(y_bm) [list [sd xmbc S] [sd xmbm D]] $pre(x_bm)
     track $pre(y_decide) [list [gate xmsp G] [gate xmsn G] [gate xmeqb G]]
     track $pre(y_decideb) [list [gate xmspb G] [gate xmsnb G] [gate xmeq G]]
-    track $pre(y_casc_gate) [list [gate xmbc G]] $pre(x_casc)
-    track $pre(y_bm_gate) [list [gate xmbm G]] $pre(x_bm)
-    track $pre(y_vdd) [list [ring xmspb bl] [ring xmsnb br]] -7.0 7.0
+    track $pre(y_vdd) [list [ring xmspb tl] [ring xmsnb tr]] -7.0 7.0
     riser $pre(x_lp) $pre(y_lp) $pre(y_lp_drain) $pre(y_lp) $pre(y_lp_drain)
     riser $pre(x_ln) $pre(y_ln) $pre(y_ln_drain) $pre(y_ln) $pre(y_ln_drain)
-    riser $pre(x_casc) $pre(y_casc_gate) $pre(y_casc) $pre(y_casc_gate) $pre(y_casc)
-    riser $pre(x_bm) $pre(y_bm_gate) $pre(y_bm) $pre(y_bm_gate) $pre(y_bm)
 }
 
 # DECISION CIRCUIT
-# Centred on x = 0 with DP on the left. Diode (A) and cross-coupled (B) units are spread evenly along the
-# left half and alternate between the DP and DN sides; the right half is its mirror image with the sides
-# exchanged. Each channel between rows holds a DP and a DN track, which take the drains of the row below
-# and the gates of the row above.
+# Two rows of shared-drain fingers in one ring. Each drain contact takes the two fingers beside it, so the
+# lower row holds nine pairs with its gates up, and the upper row is its mirror image with the sides exchanged
+# and its gates down. Every pair's centroid lies on the centre line, and the two halves of each pair are in
+# both rows. A row has its own DP and DN tracks, one over its sources and one over its gate contacts.
 
 proc draw_decision {} {
-    global dec decision_unit diode_units cross_units decision_columns
+    global dec decision_unit decision_row
 
-    set units [expr {$diode_units + $cross_units}]
-    set half {}
-    set diodes 0
-    set crosses 0
-    for {set i 0} {$i < $units} {incr i} {
-        if {($i + 1) * $diode_units / $units > $diodes} {
-            lappend half [expr {$diodes % 2 ? "diodeN" : "diodeP"}]
-            incr diodes
-        } else {
-            lappend half [expr {$crosses % 2 ? "crossN" : "crossP"}]
-            incr crosses
-        }
-    }
+    set pairs [llength $decision_row]
+    set fingers [expr {2 * $pairs}]
+    set rows [list lower $decision_row upper [mirrored $decision_row]]
+    device lower sg13_lv_pmos 0 0 0 up {*}$decision_unit nf $fingers
+    set height [expr {[edge lower t] - [edge lower b]}]
+    device upper sg13_lv_pmos 0 $height 0 down {*}$decision_unit nf $fingers gbc 0
 
-    set pitch 3.4
-    set y0 4.0
-    set rows [expr {($units + $decision_columns - 1) / $decision_columns}]
-    set k 0
-    for {set r 0} {$r < $rows} {incr r} {
-        set part [lrange $half [expr {$r * $decision_columns}] [expr {($r + 1) * $decision_columns - 1}]]
-        set names [lmap role [list {*}[lreverse $part] {*}[mirrored [lreverse $part]]] {string cat $role [incr k]}]
-        set width [centred_row [expr {$y0 + $r * $pitch}] sg13_lv_pmos [list down {*}$decision_unit] $names]
-        lappend row_names $names
-        lappend row_widths $width
-    }
-
-    # preset clamp on DN and its dummy on DP, at the ends of the first row
+    # preset clamp on DN and its off dummy on DP, at opposite ends of the two rows
     set clamp_width [unit_width sg13_lv_pmos {w 0.6 l 0.3}]
-    set x [expr {[lindex $row_widths 0] + $clamp_width / 2.0}]
-    device xmpred sg13_lv_pmos [expr {-$x}] $y0 1 down w 0.6 l 0.3 glc 0
-    device xmpre sg13_lv_pmos $x $y0 0 down w 0.6 l 0.3 glc 0
-    well [list xmpred xmpre {*}[concat {*}$row_names]]
+    set x [expr {[edge lower r] + $clamp_width / 2.0}]
+    device xmpred sg13_lv_pmos [expr {-$x}] 0 1 up w 0.6 l 0.3 glc 0
+    device xmpre sg13_lv_pmos $x $height 0 down w 0.6 l 0.3 glc 0
+    well {lower upper xmpred xmpre}
 
-    set dec(x_dp) -17.3
-    set dec(x_dn) 17.3
-    for {set c 0} {$c <= $rows} {incr c} {
-        set base [expr {$y0 + ($c - 1) * $pitch}]
-        set y(DP,$c) [expr {$base + ($c % 2 ? 1.3 : 2.1)}]
-        set y(DN,$c) [expr {$base + ($c % 2 ? 2.1 : 1.3)}]
-        set points(DP,$c) {}
-        set points(DN,$c) {}
-    }
-    set dec(y_preset) [expr {$y0 - 2.8}]
-    set dec(y_vdd) [expr {$y0 - 3.4}]
-
-    # UNIT WIRING
-    for {set r 0} {$r < $rows} {incr r} {
-        foreach inst [lindex $row_names $r] {
-            tie $inst S
-            set role [string trimright $inst 0123456789]
+    # FINGERS
+    # Sources are the even contacts, drains the odd ones.
+    foreach {inst pattern} $rows {
+        lassign [pin $inst D0] x0 y_contact
+        set pitch [expr {[lindex [pin $inst S1] 0] - $x0}]
+        lassign [pin $inst G0] x_gate y_gate
+        set away [expr {$::facing($inst) > 0 ? "t" : "b"}]
+        for {set k 0} {$k <= $fingers} {incr k 2} {
+            set x [expr {$x0 + $k * $pitch}]
+            rect m1 [expr {$x - 0.13}] $y_contact [expr {$x + 0.13}] [edge $inst $away]
+        }
+        set outer($inst) [expr {[edge $inst $away] - ($y_contact - [edge $inst $away]) * 0.7}]
+        set inner($inst) $y_gate
+        set k -1
+        foreach role $pattern {
+            incr k 2
             set drain [expr {[string index $role end] eq "P" ? "DP" : "DN"}]
             set other [expr {$drain eq "DP" ? "DN" : "DP"}]
-            set gate [expr {[string match diode* $role] ? $drain : $other}]
-            lappend points($drain,[expr {$r + 1}]) [sd $inst D]
-            lappend points($gate,$r) [gate $inst G]
+            set gate [expr {[string index $role 0] eq "A" ? $drain : $other}]
+            set x [expr {$x0 + $k * $pitch}]
+            set y [expr {$y_contact + 0.1 * $::facing($inst)}]
+            via $x $y 1 2
+            lappend net($inst,$drain) [list $x $y]
+            foreach side {-1 1} {
+                set x [expr {$x_gate + ($k - 1 + ($side + 1) / 2) * $pitch}]
+                rect m1 [expr {$x - 0.22}] [expr {$y_gate - 0.105}] [expr {$x + 0.22}] [expr {$y_gate + 0.105}]
+                via $x $y_gate 1 2
+                rect m2 [expr {$x - 0.15}] $y_gate [expr {$x + 0.15}] [expr {$y_gate - 0.35 * $::facing($inst)}]
+                lappend net($inst,$gate) [list $x $y_gate]
+            }
         }
-    }
-    foreach inst {xmpred xmpre} {tie $inst S}
-    lappend points(DP,1) [sd xmpred D]
-    lappend points(DN,1) [sd xmpre D]
-    for {set c 0} {$c <= $rows} {incr c} {
-        track $y(DP,$c) $points(DP,$c) $dec(x_dp)
-        track $y(DN,$c) $points(DN,$c) $dec(x_dn)
-    }
-    set levels(DP) {}
-    set levels(DN) {}
-    for {set c 0} {$c <= $rows} {incr c} {
-        lappend levels(DP) $y(DP,$c)
-        lappend levels(DN) $y(DN,$c)
-    }
-    foreach net {DP DN} {
-        set low [tcl::mathfunc::min {*}$levels($net)]
-        set high [tcl::mathfunc::max {*}$levels($net)]
-        set dec(low_[string tolower $net]) $low
-        set dec(high_[string tolower $net]) $high
-        riser $dec(x_[string tolower $net]) $low $high {*}$levels($net)
     }
 
-    # WELL TIES
-    # The first row is tied through the clamps; each row above through its end corners to the ring below.
-    set dec(x_preset) 18.0
-    track $dec(y_preset) [list [gate xmpre G]] $dec(x_preset)
-    track $dec(y_vdd) [list [gate xmpred G] [ring xmpred bl] [ring xmpre br]]
-    for {set r 1} {$r < $rows} {incr r} {
-        set below [edge [lindex $row_names $r-1 0] t]
-        foreach {corner end} {bl 0 br end} {
-            lassign [ring [lindex $row_names $r $end] $corner] x corner_y
-            via $x $below 1 2
-            wire m2 0.3 $x $below $x $corner_y
+    # DP AND DN TRACKS
+    foreach {inst outer_net inner_net} {lower DP DN upper DN DP} {
+        set dec(y_$outer_net,$inst) $outer($inst)
+        set dec(y_$inner_net,$inst) $inner($inst)
+    }
+    lappend net(lower,DP) [sd xmpred D]
+    lappend net(upper,DN) [sd xmpre D]
+    foreach inst {lower upper} {
+        foreach name {DP DN} {
+            track $dec(y_$name,$inst) $net($inst,$name)
         }
     }
-    set dec(top) [expr {$y0 + $rows * $pitch}]
+    set dec(levels_dp) [list $dec(y_DP,lower) $dec(y_DP,upper)]
+    set dec(levels_dn) [list $dec(y_DN,lower) $dec(y_DN,upper)]
+
+    # CLAMPS, RING AND PRESET
+    tie xmpred S
+    tie xmpre S
+    tiegate xmpred
+    set dec(y_vdd) [expr {[edge xmpred b] - 1.025}]
+    set dec(x_preset) [expr {[edge xmpre r] + 1.5}]
+    set gate [gate xmpre G]
+    set dec(y_preset) [expr {[lindex $gate 1] - 0.3}]
+    track $dec(y_preset) [list $gate] $dec(x_preset)
+    track $dec(y_vdd) [list [ring xmpred bl]] -6.0
+    set dec(top) [expr {[edge xmpre t] + 0.46}]
 }
 
 # CORE
@@ -657,6 +640,7 @@ proc draw_decision {} {
 
 set sw(edge) 19.5                       ;# MIM right edges in the switch cell
 set sw(yn) 66.5                         ;# switch nmos row, above the comparator stack
+set x_buffer -11.7                      ;# the buffer inputs set where DP and DN rise
 foreach {cell draw} {taush_switch draw_switch taush_buffer draw_buffer taush_preamp draw_preamp
                      taush_decision draw_decision} {
     cellname create $cell
@@ -692,9 +676,8 @@ proc portlabel {name layer x y} {
 
 set inner 35.2                          ;# centre line to the switch cells
 set x_switch [expr {-$inner - $sw(width)}]
-set x_buffer -11.7
-set y_decision 23.5
-set y_preamp 38.0
+set y_decision 24.2
+set y_preamp 27.5
 place taush_switch xsense $x_switch 0 0
 place taush_switch xref $x_switch 0 1
 place taush_buffer xbuf $x_buffer 0 0
@@ -730,18 +713,13 @@ foreach {side track} {-1 hs 1 hr} {
 }
 
 # DECISION NODES AND PRESET
-set y_jog 22.0
-set y_preset 22.6
-set y_link [expr {$y_decision + $dec(top) + 0.2}]
-foreach {side net} {-1 dp 1 dn} {
+# DP and DN rise straight from the buffer inputs through the decision tracks to the cascode drains.
+foreach net {dp dn} {
     set x [expr {$x_buffer + $buf(x_$net)}]
-    riser $x $buf(top) $y_jog $y_jog
-    riser $dec(x_$net) $y_jog [expr {$y_decision + $dec(low_$net)}] $y_jog
-    wire m3 0.3 $dec(x_$net) $y_jog $x $y_jog
-    riser $dec(x_$net) $y_link [expr {$y_decision + $dec(high_$net)}] $y_link
-    riser $pre(x_$net) [expr {$y_preamp + $pre(y_$net)}] $y_link [expr {$y_preamp + $pre(y_$net)}] $y_link
-    wire m3 0.3 $dec(x_$net) $y_link $pre(x_$net) $y_link
+    set levels [lmap y $dec(levels_$net) {expr {$y_decision + $y}}]
+    riser $x $buf(top) [expr {$y_preamp + $pre(y_$net)}] {*}$levels [expr {$y_preamp + $pre(y_$net)}]
 }
+set y_preset 21.3
 set x [expr {$x_buffer + $buf(x_en)}]
 riser $x $buf(top) $y_preset $y_preset
 riser $dec(x_preset) $y_preset [expr {$y_decision + $dec(y_preset)}] $y_preset [expr {$y_decision + $dec(y_preset)}]
@@ -755,15 +733,15 @@ portlabel PRESETB m3 0 $y_preset
 portlabel TAIL m3 0 [expr {$y_preamp + $pre(y_tail)}]
 portlabel DECIDE m3 0 [expr {$y_preamp + $pre(y_decide)}]
 portlabel DECIDEB m3 0 [expr {$y_preamp + $pre(y_decideb)}]
-portlabel LP m4 $pre(x_lp) [expr {$y_preamp + 10.0}]
-portlabel LN m4 $pre(x_ln) [expr {$y_preamp + 10.0}]
+portlabel LP m4 $pre(x_lp) [expr {$y_preamp + $pre(y_lp) + 1.0}]
+portlabel LN m4 $pre(x_ln) [expr {$y_preamp + $pre(y_ln) + 1.0}]
 portlabel CASC m3 0 [expr {$y_preamp + $pre(y_casc)}]
 
 select top cell
 drc check
 drc catchup
 foreach {why boxes} [drc listall why] {
-    puts "DRC $why: [llength $boxes] ([lindex $boxes 0])"
+    puts "DRC $why: [llength $boxes] ([lrange $boxes 0 5])"
 }
 file mkdir build/layout
 gds write build/layout/taush_core.gds
