@@ -398,11 +398,11 @@ proc draw_buffer {} {
 
     # GATES
     track 10.6 [list [gate xmep G] [gate xmpu G] [gate xmen G]] $buf(x_en)
-    track 11.2 [list [gate xmpl G] [gate xmnl G]] $buf(x_dn)
-    track 11.8 [list [gate xmpr G] [gate xmnr G]] $buf(x_dp)
+    track 11.4 [list [gate xmpl G] [gate xmnl G]] $buf(x_dn)
+    track 12.2 [list [gate xmpr G] [gate xmnr G]] $buf(x_dp)
     track 11.8 [list [gate xmop G] [gate xmon G]] $buf(x_amp)
-    track 12.4 [list [gate xmpt G]] $buf(x_bias)
-    track 12.4 [list [gate xmpe G]] $buf(x_enb)
+    track 13.0 [list [gate xmpt G]] $buf(x_bias)
+    track 13.0 [list [gate xmpe G]] $buf(x_enb)
     track 1.6 [list [gate xmnt1 G] [gate xmnt2 G]] $buf(x_bias)
     track 1.0 [list [gate xmne G]] $buf(x_en)
 
@@ -420,14 +420,14 @@ proc draw_buffer {} {
     track 5.0 [list [sd xmon D]] $buf(x_out)
 
     # RISERS
-    riser $buf(x_enb) 6.2 19.0 6.2 12.4 19.0
-    riser $buf(x_bias) 1.6 19.6 1.6 5.6 12.4 19.6
+    riser $buf(x_enb) 6.2 19.0 6.2 13.0 19.0
+    riser $buf(x_bias) 1.6 19.6 1.6 5.6 13.0 19.6
     riser $buf(x_amp) 5.6 19.6 5.6 11.8 19.6
     riser $buf(x_out) 0 20.2 5.0 20.2
     set buf(top) 21.0
     riser $buf(x_en) 1.0 $buf(top) 1.0 10.6
-    riser $buf(x_dn) 11.2 $buf(top) 11.2
-    riser $buf(x_dp) 11.8 $buf(top) 11.8
+    riser $buf(x_dn) 11.4 $buf(top) 11.4
+    riser $buf(x_dp) 12.2 $buf(top) 12.2
     riser $buf(x_vdd) 18.4 $buf(top) 18.4
     riser $buf(x_vss) 7.4 $buf(top) 7.4
 }
@@ -550,17 +550,23 @@ proc draw_preamp {} {
 }
 
 # DECISION CIRCUIT
-# Two rows of shared-drain fingers in one ring. Each drain contact takes the two fingers beside it, so the
-# lower row holds nine pairs with its gates up, and the upper row is its mirror image with the sides exchanged
-# and its gates down. Every pair's centroid lies on the centre line, and the two halves of each pair are in
-# both rows. A row has its own DP and DN tracks, one over its sources and one over its gate contacts.
+# Two rows of shared-drain fingers in one ring, each drain contact taking the two fingers beside it. The lower
+# row holds every DP drain with its gates up, and the upper row is its mirror image with DN and its gates down.
+# The diode units close each row at its ends around the cross-coupled units, so both pairs have their
+# centroids on the centre line.
+
+# Via1 with its Metal1 reaching from y to the contact at y_contact; the Metal2 is drawn by the caller
+proc line_via {x y y_contact} {
+    rect m1 [expr {$x - 0.15}] [expr {min($y - 0.105, $y_contact)}] [expr {$x + 0.15}] [expr {max($y + 0.105, $y_contact)}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
 
 proc draw_decision {} {
-    global dec decision_unit decision_row
+    global dec buf x_buffer decision_unit decision_row
 
     set pairs [llength $decision_row]
     set fingers [expr {2 * $pairs}]
-    set rows [list lower $decision_row upper [mirrored $decision_row]]
+    set rows [list lower DP $decision_row upper DN [mirrored $decision_row]]
     device lower sg13_lv_pmos 0 0 0 up {*}$decision_unit nf $fingers
     set height [expr {[edge lower t] - [edge lower b]}]
     device upper sg13_lv_pmos 0 $height 0 down {*}$decision_unit nf $fingers gbc 0
@@ -571,54 +577,66 @@ proc draw_decision {} {
     device xmpred sg13_lv_pmos [expr {-$x}] 0 1 up w 0.6 l 0.3 glc 0
     device xmpre sg13_lv_pmos $x $height 0 down w 0.6 l 0.3 glc 0
     well {lower upper xmpred xmpre}
+    set clamp(lower) xmpred
+    set clamp(upper) xmpre
 
     # FINGERS
-    # Sources are the even contacts, drains the odd ones.
-    foreach {inst pattern} $rows {
+    # Drains and diode gates join on a narrow Metal2 line just off the contacts, where it clears the gate pads
+    # of the cross-coupled units. Those gates go to a Metal3 track over their contacts.
+    foreach {inst drain_net pattern} $rows {
         lassign [pin $inst D0] x0 y_contact
         set pitch [expr {[lindex [pin $inst S1] 0] - $x0}]
         lassign [pin $inst G0] x_gate y_gate
-        set away [expr {$::facing($inst) > 0 ? "t" : "b"}]
+        set facing $::facing($inst)
+        set away [expr {$facing > 0 ? "t" : "b"}]
+        set line [expr {$y_contact + 0.22 * $facing}]
+        set cross {}
+        set xs {}
+
+        # sources to the ring
         for {set k 0} {$k <= $fingers} {incr k 2} {
             set x [expr {$x0 + $k * $pitch}]
             rect m1 [expr {$x - 0.13}] $y_contact [expr {$x + 0.13}] [edge $inst $away]
         }
-        set outer($inst) [expr {[edge $inst $away] - ($y_contact - [edge $inst $away]) * 0.7}]
-        set inner($inst) $y_gate
+
         set k -1
         foreach role $pattern {
             incr k 2
-            set drain [expr {[string index $role end] eq "P" ? "DP" : "DN"}]
-            set other [expr {$drain eq "DP" ? "DN" : "DP"}]
-            set gate [expr {[string index $role 0] eq "A" ? $drain : $other}]
             set x [expr {$x0 + $k * $pitch}]
-            set y [expr {$y_contact + 0.1 * $::facing($inst)}]
-            via $x $y 1 2
-            lappend net($inst,$drain) [list $x $y]
-            foreach side {-1 1} {
-                set x [expr {$x_gate + ($k - 1 + ($side + 1) / 2) * $pitch}]
+            line_via $x $line $y_contact
+            lappend xs $x
+            foreach j [list [expr {$k - 1}] $k] {
+                set x [expr {$x_gate + $j * $pitch}]
                 rect m1 [expr {$x - 0.22}] [expr {$y_gate - 0.105}] [expr {$x + 0.22}] [expr {$y_gate + 0.105}]
-                via $x $y_gate 1 2
-                rect m2 [expr {$x - 0.15}] $y_gate [expr {$x + 0.15}] [expr {$y_gate - 0.35 * $::facing($inst)}]
-                lappend net($inst,$gate) [list $x $y_gate]
+                rect via1 [expr {$x - 0.1}] [expr {$y_gate - 0.1}] [expr {$x + 0.1}] [expr {$y_gate + 0.1}]
+                rect m2 [expr {$x - 0.15}] [expr {$y_gate - 0.105}] [expr {$x + 0.15}] [expr {$y_gate + 0.105}]
+                if {[string index $role 0] eq "A"} {
+                    rect m2 [expr {$x - 0.15}] $y_gate [expr {$x + 0.15}] $line
+                    lappend xs $x
+                } else {
+                    rect m2 [expr {$x - 0.15}] $y_gate [expr {$x + 0.15}] [expr {$y_gate - 0.4 * $facing}]
+                    lappend cross [list $x $y_gate]
+                }
             }
         }
-    }
+        lassign [pin $clamp($inst) D] x y
+        line_via $x $line $y
+        lappend xs $x
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$line - 0.105}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$line + 0.105}]
 
-    # DP AND DN TRACKS
-    foreach {inst outer_net inner_net} {lower DP DN upper DN DP} {
-        set dec(y_$outer_net,$inst) $outer($inst)
-        set dec(y_$inner_net,$inst) $inner($inst)
+        # drain line down to Metal3 outside the ring, under the riser from the buffer input
+        set net [string tolower $drain_net]
+        set x [expr {$x_buffer + $buf(x_$net)}]
+        set tap [expr {[edge $inst $away] + 0.245 * $facing}]
+        rect m2 [expr {$x - 0.15}] $line [expr {$x + 0.15}] $tap
+        via $x $tap 2 3
+        rect m3 [expr {$x - 0.15}] [expr {$tap - 0.25}] [expr {$x + 0.15}] [expr {$tap + 0.25}]
+        set other [expr {$net eq "dp" ? "dn" : "dp"}]
+        track $y_gate $cross
+        lappend dec(levels_$net) $tap
+        lappend dec(levels_$other) $y_gate
     }
-    lappend net(lower,DP) [sd xmpred D]
-    lappend net(upper,DN) [sd xmpre D]
-    foreach inst {lower upper} {
-        foreach name {DP DN} {
-            track $dec(y_$name,$inst) $net($inst,$name)
-        }
-    }
-    set dec(levels_dp) [list $dec(y_DP,lower) $dec(y_DP,upper)]
-    set dec(levels_dn) [list $dec(y_DN,lower) $dec(y_DN,upper)]
 
     # CLAMPS, RING AND PRESET
     tie xmpred S
