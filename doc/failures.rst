@@ -91,6 +91,27 @@ OUT high after EN rises with the input in the band
    Fixed with a DECIDE phase that keeps the mirror switches closed while the clamp is on, and the buffer
    enabled by PRESETB, so that it cannot read the clamped state as high.
 
+Layout
+------
+
+Clock to output of 155 to 172 ns on the first drawn core
+   ``signoff sim`` of the delay bench at slow_hot on the extracted core (run ``delay_sh``), against about
+   92 ns on the schematic. The decision circuit was drawn as 36 single-finger units, each in its own guard
+   ring, spread over three rows and joined by long Metal3 tracks, and DP and DN reached the cascodes at the
+   far ends of the mirror row. The extraction put 39.8 fF of wiring on DP and 43.9 fF on DN, 13.8 fF of it
+   between the two. We redrew the decision circuit as two rows of shared-drain fingers in one ring, one row
+   a side, with the diode units at the row ends and the cross-coupled units in the middle. The drains and
+   diode gates of a row sit on one Metal2 line, and only the cross-coupled gates need a Metal3 track. The
+   cascodes and their bias replica moved to a row of their own between the decision circuit and the mirror
+   row, so DP and DN rise straight from the buffer inputs to the cascode drains. The mirror units were
+   interdigitated in the middle of their row, and the buffer input tracks were spread apart. The wiring fell
+   to 19.4 fF on DP and 19.8 fF on DN (5.5 fF between them), and clock to output at slow_hot to 115.2 to
+   127.5 ns (run ``delay_sh3``).
+
+   About 6 fF a net stays in the decision circuit's own gate heads, which the kit's generator draws for every
+   finger, and a rerun of the same deck with DP and DN wiring cut by a fifth gave 120.6 ns. The design target
+   of 120 ns is therefore still missed by about 8 ns, while the specification's 150 ns is met.
+
 Simulation
 ----------
 
