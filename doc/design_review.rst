@@ -76,7 +76,8 @@ checked with the shortest simulation that shows each, as described under the tab
        fault would pass.
      - serious for verification
      - The planted switch fault puts one hold capacitor on the input side of its switch instead.
-     - Open. The planted faults come in a later change and are on the pending list.
+     - Fault hold_cap_input_side of the sign-off run, which must fail the hold row. On a patched copy of
+       commit e5dc129 at typical the held error was -32.4 to -72.3 mV.
    * - R10
      - The input-referred noise density, flat to about 2 GHz, was integrated to 1 GHz and gave five times
        the real noise.
@@ -157,7 +158,9 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
      - serious
      - The corner slow_hot joins the locked corners. The mirror gates are shorted together in track, the
        decision nodes are lighter and the buffer's NMOS half is shorter.
-     - Delay bench at slow_hot on the extracted core, in every CI run.
+     - Delay bench at slow_hot on the extracted core, in every CI run. At slow_hot the schematic of commit
+       54e9686 gave 71.0 to 81.6 ns, and the extraction of the redrawn core (commit 0d11de6, before the
+       fingers were merged) 115.2 to 127.5 ns.
    * - A3
      - EN tied high and the clock running from power-up, input inside the band. The preset sequence's latches
        power up in any state, and the clamp may never act.
@@ -169,7 +172,8 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
        -67 mV.
      - minor
      - The minimum is taken over the trip search only.
-     - Hysteresis bench at fast_hot and VREF 0.15 V.
+     - Hysteresis bench at every corner. At fast_hot and VREF 0.15 V the schematic of commit 54e9686 gave
+       117.8 mV, the least over the search.
    * - A5
      - CI took 2134 s on 8 cores before the fourth corner, the extraction and the faults were added.
      - serious for verification

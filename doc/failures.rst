@@ -109,8 +109,9 @@ Clock to output of 155 to 172 ns on the first drawn core
    127.5 ns (run ``delay_sh3``).
 
    About 6 fF a net stays in the decision circuit's own gate heads, which the kit's generator draws for every
-   finger, and a rerun of the same deck with DP and DN wiring cut by a fifth gave 120.6 ns. The design target
-   of 120 ns is therefore still missed by about 8 ns, while the specification's 150 ns is met.
+   finger, and a rerun of the same deck with DP and DN wiring cut by a fifth gave 120.6 ns. Our own aim of
+   120 ns on the extraction is therefore missed by about 8 ns. The schematic gives 81.6 ns, inside the 120 ns
+   that leaves the extraction its fifth, and the specification's 150 ns is met on the extraction.
 
 Simulation
 ----------
