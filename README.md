@@ -5,11 +5,13 @@ interface in IHP SG13G2. Once a microsecond two matched bootstrapped switches sa
 reference onto 0.5 pF MIM capacitors, and a weak-inversion three-stage comparator decides. OUT goes high
 when VSENSE - VREF has crossed the upper trip point and low when it has crossed the lower one. The
 hysteresis is set by the width ratio of the cross-coupled pair to the diode-connected pair of the decision
-circuit (12 units to 9), which in weak inversion gives V_H = 2 n U_T ln(W_B / W_A), proportional to
+circuit (10 units to 8), which in weak inversion gives V_H = 2 n U_T ln(W_B / W_A), proportional to
 absolute temperature. The circuit runs from 1.08 to 1.32 V and -40 to 105 C.
 
-This is the first cut on transistors: every block is hand-written SPICE on sg13_lv devices, not yet tuned
-over corners, drawn or modelled.
+Every block is hand-written SPICE on sg13_lv devices. The core (both switches, the preamp, the decision
+circuit and the buffer) is drawn in Magic from the kit's device generators and signed off on its own, and
+every bench simulates its extraction. The clock generator and the bias mirror tree stay schematic. The
+real-number model and the datasheet are not written yet.
 
 ## Block diagram
 
@@ -22,7 +24,7 @@ over corners, drawn or modelled.
       VREF -10k-->[taush_switch]--HR-->+-------------+  +---------------+  +--------------+
                                              ^ tail 2 uA, keep-alive 2 x 0.1 uA
        IBIAS --->[taush_bias]----------------+
-                 |<------------------ taush_core (to be drawn) ---------------------->|
+                 |<----------------------- taush_core (drawn) ----------------------->|
 
 PH1 tracks while CLK is high and the sample is taken on the falling edge of CLK. The preamp's mirrors
 connect to its loads only while DECIDE is high, which is in hold and while the preset holds the decision
@@ -40,16 +42,16 @@ holds OUT low from EN low until the end of the first complete track phase after 
 | IBIAS | analog | 0.25 uA drawn out of the pin | feeds the mirror tree from a diode-connected PMOS |
 | OUT | digital out | VSS to VDD | drives one sg13g2 flip-flop D input, which takes it on the rising CLK edge |
 
-| Cell | File |
-|---|---|
-| taush | cells/taush.spice |
-| taush_core | cells/taush_core.spice |
-| taush_switch | cells/taush_switch.spice |
-| taush_preamp | cells/taush_preamp.spice |
-| taush_decision | cells/taush_decision.spice |
-| taush_buffer | cells/taush_buffer.spice |
-| taush_bias | cells/taush_bias.spice |
-| taush_clockgen | cells/taush_clockgen.spice |
+| Cell | Schematic | Layout |
+|---|---|---|
+| taush | cells/taush.spice | |
+| taush_core | cells/taush_core.spice | layout/taush_core.tcl, 123.7 um by 78.4 um |
+| taush_switch | cells/taush_switch.spice | in taush_core |
+| taush_preamp | cells/taush_preamp.spice | in taush_core |
+| taush_decision | cells/taush_decision.spice | in taush_core |
+| taush_buffer | cells/taush_buffer.spice | in taush_core |
+| taush_bias | cells/taush_bias.spice | schematic only |
+| taush_clockgen | cells/taush_clockgen.spice | schematic only |
 
 ## Results
 
@@ -84,27 +86,40 @@ signoff/pending.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the machine, beside ngspice and the
+The project needs `signoff`, the sign-off command installed on the machine, beside ngspice, Magic and the
 ihp-sg13g2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending.
 
-    make signoff    # the main job: signoff run signoff/taush.toml, every bench at every corner
-    make test       # the tests of the benches' own measurement code
+    make test        # the tests of the benches' own measurement code and of the finger merge
+    make signoff     # draws and extracts the core, then runs both sign-off configurations
+    make crossings   # each block's shortest bench at five more corners, outside CI (doc/crossings.rst)
 
-`make sim BENCH=function CORNER=slow_cold` runs one bench at one corner while designing. `.ci/run` is what
-CI runs: the tests, then the whole sign-off run, then it prints signoff/pending.
+`make signoff` draws the core (`make layout`, build/layout/taush_core.gds), extracts it with `signoff
+extract` and merges its parallel fingers into multi-finger devices (`make extraction`,
+build/extracted/taush_core.merged.spice). It then runs `signoff run signoff/taush_core.toml`, which
+judges the drawn core alone (DRC, LVS, extraction and the hysteresis row), and `signoff run
+signoff/taush.toml`, every bench at every corner around the extracted core. `make sim BENCH=function
+CORNER=slow_cold` runs one bench at one corner while designing. `.ci/run` is what CI runs: the tests, then
+`make signoff`, then it prints signoff/pending and its wall and CPU time.
 
 The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock
-through a kit buffer, loads OUT with a sg13g2_dfrbp_1 on its own supply, and takes its supplies from
-{vdd}. Trip points are found with the clock running, by a clocked bisection to 0.1 mV
-(benches/trip_search.ctl) in which the two searches share about 22 samples, and sample sequences are
-played and checked against the host flip-flop by benches/play_samples.ctl. Junction areas come from the
-kit's models, which compute them from w, l and ng (as, ad, ps and pd were checked in the .op output). The block benches switch, comparator, clockgen and bias were used to design the
-blocks, and only clockgen carries rows of its own.
+through a kit buffer, and takes its supplies from {vdd}. The delay and function benches load OUT with a
+sg13g2_dfrbp_1 on its own supply and read its Q. The other benches never read Q and load OUT and CLK with
+the flip-flop's largest pin capacitance from the kit's Liberty data (benches/host_load.spice), which
+saves about a fifth of their time. Trip points are found with the clock running, by a clocked bisection
+to 0.1 mV (benches/trip_search.ctl) in which the two searches share about 20 samples, and sample sequences
+are played and checked against the host flip-flop by benches/play_samples.ctl. Benches reach nets inside
+the core by the names that the extraction gives them (xdut.xcore.xsense_gate for the gate node of the
+sense switch), so they run only on the extraction. The block benches switch, comparator, formula,
+buffer, clockgen and bias were used to design the blocks, and formula, buffer and clockgen carry rows of
+their own.
 
 `make test` runs the row benches on behavioural stand-ins for the detector whose figures are known
 (tests/cases), and checks that each bench finds them, that a stand-in that never trips gives no number,
-and that a stand-in which follows spikes in track is caught.
+that trip points beyond the search's first bracket are still found and one beyond its span gives no
+number, and that a stand-in which follows spikes in
+track is caught. It also checks the finger merge against a small netlist with known sums.
 
-Design notes are in doc/: the design review (doc/design_review.rst) and the design failures met so far
+Design notes are in doc/: the design review (doc/design_review.rst), the drawn core
+(doc/layout.rst), the crossings (doc/crossings.rst) and the design failures met so far
 (doc/failures.rst).
