@@ -82,7 +82,7 @@ Every block works at every crossing, and every row is met but one.
   of the decision circuit conducts most at fast process and 105 C, whatever the supply and the passives.
   It is the row already on the pending list after three attempts, and no new case.
 - bootstrap_stress comes within 17 mV of the kit's 1.6 V at ss 1.32 V -40 C and within 23 mV at ff
-  1.32 V -40 C, where the locked corners gave at most 1.53 V in the CI run of b7ab337. Both are high
+  1.32 V -40 C, where the locked corners gave at most 1.56 V (fast_hot) in the CI run of c684ded. Both are high
   supply and cold. No row is missed, but any change to the boost capacitor must be run here again.
 - The held error is largest with the wcs passives at ff 1.32 V 105 C (1.2 mV), which leaves 0.8 mV.
 - The switch bench's non-overlap at ff 1.32 V -40 C is 1.94 ns. That bench drives the switch from a

@@ -159,8 +159,8 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
      - The corner slow_hot joins the locked corners. The mirror gates are shorted together in track, the
        decision nodes are lighter and the buffer's NMOS half is shorter.
      - Delay bench at slow_hot on the extracted core, in every CI run. At slow_hot the schematic of commit
-       54e9686 gave 71.0 to 81.6 ns, and the extraction of the redrawn core (commit 0d11de6, before the
-       fingers were merged) 115.2 to 127.5 ns.
+       54e9686 gave 71.0 to 81.6 ns, and the extraction in the CI run of commit c684ded 113.6 to
+       125.4 ns.
    * - A3
      - EN tied high and the clock running from power-up, input inside the band. The preset sequence's latches
        power up in any state, and the clamp may never act.
@@ -172,13 +172,16 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
        -67 mV.
      - minor
      - The minimum is taken over the trip search only.
-     - Hysteresis bench at every corner. At fast_hot and VREF 0.15 V the schematic of commit 54e9686 gave
-       117.8 mV, the least over the search.
+     - Hysteresis bench at every corner. The least over the search was 118.1 mV at fast_hot and VREF
+       0.15 V on the extraction in the CI run of commit c684ded (117.8 mV on the schematic of commit
+       54e9686), and 118.1 to 232.8 mV over all corners.
    * - A5
      - CI took 2134 s on 8 cores before the fourth corner, the extraction and the faults were added.
      - serious for verification
      - The cost of each run was cut, never its samples, corners, range ends or resolution.
-     - The CPU and wall time of the whole CI run, in the closing note of each landing.
+     - The CPU and wall time of the whole CI run, in the closing note of each landing. The CI run of
+       commit c684ded, with the drawn core, its extraction and both configurations, took 24 minutes on 8
+       cores and 172 CPU-minutes.
    * - A6
      - The ramp moves 1.6 mV a cycle with no noise, so any hysteresis above about 2 mV toggles once each way.
      - minor

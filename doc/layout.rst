@@ -106,4 +106,67 @@ the kit's model draws the mismatch of the whole device once, as for the schemati
 Schematic against extraction
 ----------------------------
 
-RESULTS_TABLE
+The schematic column is from ``signoff sim --schematic`` of every bench but offset at the four corners,
+on a copy of commit 53337f6 whose benches name the core's inner nets as the schematic does
+(xdut.xcore.xsense.gate in place of xdut.xcore.xsense_gate). The extraction column is from the CI run of
+commit c684ded, which holds the same circuit and layout. Offset was not run on the schematic. Each cell
+gives the least and greatest value over the corners and both ends of the input range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extraction
+     - Worst extracted corner
+   * - hysteresis (mV)
+     - 10 to 30
+     - 14.7 to 22.4
+     - 15.3 to 22.9
+     - slow_cold, VREF 0.40 V
+   * - clock_to_output (ns)
+     - at most 150
+     - 53.1 to 81.6
+     - 86.4 to 125.4
+     - slow_hot, VREF 0.15 V
+   * - hold, held error (mV)
+     - within 2
+     - -0.31 to 0.31
+     - -1.31 to 1.27
+     - fast_hot
+   * - power at typical (uW)
+     - at most 15
+     - 9.93
+     - 10.35
+     - typical
+   * - ramp_rising, ramp_falling (edges)
+     - exactly 1
+     - 1, 1
+     - 1, 1
+     -
+   * - function, enable_case, spike_case (errors)
+     - 0
+     - 0
+     - 0
+     -
+   * - startup (current ratio)
+     - 0.9 to 1.1
+     - 0.992 to 1.000
+     - 1.000 to 1.031
+     - slow_cold
+   * - bootstrap_stress (V)
+     - at most 1.6
+     - 1.252 to 1.530
+     - 1.287 to 1.562
+     - fast_hot
+   * - offset, trip midpoint (mV)
+     - within 15
+     - not run
+     - -6.5 to 5.9
+     - fast_hot, VREF 0.15 V
+
+The wiring adds 30 to 44 ns to clock to output, the most at slow_hot, where 24.6 ns of the 150 ns are
+left. The held error grows at every corner, the most at fast_hot (from 0.31 to 1.31 mV), and leaves
+0.69 mV. The hysteresis moves by 0.7 mV at most. The block benches
+(noise, formula, buffer, clockgen) simulate schematics only and give the same figures in both runs.
