@@ -191,3 +191,6 @@ Sign-off run over its CPU budget
    hysteresis to the last digit of the search at typical (19.24 and 18.85 mV). A seed gives another offset
    sample merged than unmerged (3.03 and 2.49 mV against -1.22 and 3.61 mV at VREF 0.15 V), because the
    kit's draws fall on other instances, so only the 30-sample statistic compares.
+
+   With these cuts and the merge the CI run of commit c684ded took 172 CPU-minutes and 24 minutes on 8
+   cores, with the drawn core signed off on its own and every bench on its extraction.
