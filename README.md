@@ -10,8 +10,8 @@ absolute temperature. The circuit runs from 1.08 to 1.32 V and -40 to 105 C.
 
 Every block is hand-written SPICE on sg13_lv devices. The core (both switches, the preamp, the decision
 circuit and the buffer) is drawn in Magic from the kit's device generators and signed off on its own, and
-every bench simulates its extraction. The clock generator and the bias mirror tree stay schematic. The
-real-number model and the datasheet are not written yet.
+every bench that holds the core simulates its extraction. The clock generator and the bias mirror tree stay
+schematic. The real-number model and the datasheet are not written yet.
 
 ## Block diagram
 
