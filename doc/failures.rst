@@ -143,6 +143,13 @@ Time step collapsing in the trip search
    ran clean with trtol=1, which the configuration had dropped to save time, so trtol=1 is set for every
    bench again.
 
+Core not drawn in CI
+   The CI run of 93e2261, the first with taush_core given its layout. .ci/run went from the tests straight to
+   the sign-off run, which looked for build/layout/taush_core.gds, found none, and gave no value for any row
+   of a bench that holds the core. The hold fault then could catch nothing. ``make signoff`` now draws and
+   extracts the core before it runs either configuration, and the next CI run, of c684ded, simulated the
+   extraction in every such bench.
+
 Host flip-flop changing with its clock low
    The stand-in tests of ``tests/run_tests.py``, and then a flip-flop alone driven by a fast D edge. With
    10 ns steps, the kit flip-flop's slave latch flipped when OUT moved in the hold phase, with CLK low, so
