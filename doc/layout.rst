@@ -39,8 +39,8 @@ Matching
   with the four mirror units between them interdigitated (N P N P). This keeps the mirror gate and output
   tracks to half the row, but the two sides' mirror centroids are one unit pitch apart.
 - The decision circuit is two rows of 18 shared-drain fingers of 0.15 um by 1 um in one n-well and one
-  ring. The lower row holds every DP drain in the order A A B B B B B A A per half (A the diode units, B
-  the cross-coupled units), and the upper row is its mirror image for DN. Both pairs have their
+  ring. The lower row holds every DP drain, its finger pairs in the order A A B B B B B A A (A two diode
+  fingers, B two cross-coupled fingers), and the upper row is its mirror image for DN. Both pairs have their
   centroid on the centre line in x. The two rows are 1.5 um apart in y, and that gradient is not
   cancelled.
 - The preset clamp sits at one end of the DN row, and an off dummy of it at the far end of the DP row.
