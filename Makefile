@@ -12,6 +12,7 @@ all: test signoff
 # Known-answer tests of the benches' own measurement code
 test:
 	$(PYTHON) tests/test_merge_parallel.py
+	$(PYTHON) tests/test_model_bench.py
 	$(PYTHON) tests/run_tests.py
 
 # The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
