@@ -42,7 +42,7 @@ extraction: layout
 
 # Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/taush_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/plots/taush_core_layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := ff_1v08_105c ff_1v32_m40c ss_1v32_m40c ss_1v08_m40c_bcs ff_1v32_105c_wcs

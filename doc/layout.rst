@@ -7,7 +7,7 @@ generators, places every wire by coordinate and writes build/layout/taush_core.g
 The clock generator and the bias mirror tree stay schematic and are simulated as SPICE around the
 extracted core.
 
-.. image:: taush_core_layout.png
+.. image:: plots/taush_core_layout.png
    :width: 100%
 
 The picture is made from the GDS by layout/plot_layout.py (``make layout-png``).
