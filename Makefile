@@ -13,6 +13,7 @@ all: test signoff
 test:
 	$(PYTHON) tests/test_merge_parallel.py
 	$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/test_datasheet_data.py
 
 # The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
 signoff: extraction
