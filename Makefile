@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 CORE := signoff/taush_core.toml
 
-.PHONY: all test signoff sim lock layout extraction layout-png crossings clean
+.PHONY: all test signoff sim lock layout extraction layout-png crossings curves plots clean
 
 all: test signoff
 
@@ -58,6 +58,33 @@ crossings: extraction
 	done; done; \
 	$(PYTHON) crossings/report.py build/crossings doc/crossings_figures.rst "$$(git rev-parse --short HEAD)" \
 	  "$(CROSSINGS)" "$(CROSSING_BENCHES)" || status=1; exit $$status
+
+# DATASHEET CURVES
+# Held error over the input range at every corner and power over temperature, outside CI; runs in build/curves.
+# slow_hot has the process, supply and passives of slow_cold, so the slow_cold sweep over temperature covers both.
+CURVES := build/curves
+HOLD_VSENSE := 0.15,0.2125,0.275,0.3375,0.4
+HOLD_VREF := 0.15,0.275,0.4
+POWER_CORNERS := typical,slow_cold,fast_hot
+POWER_TEMPS := -40,27,105
+
+curves: extraction
+	mkdir -p $(CURVES)
+	git describe --always --dirty > $(CURVES)/commit
+	status=0; \
+	signoff sim $(CONFIG) hold --corner typical,slow_cold,fast_hot,slow_hot --at vsense=$(HOLD_VSENSE) \
+	  --at vref=$(HOLD_VREF) -j 2 --out $(CURVES)/hold > $(CURVES)/hold.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) power --corner $(POWER_CORNERS) --at temp=$(POWER_TEMPS) -j 2 --out $(CURVES)/power \
+	  > $(CURVES)/power.log 2>&1 || status=1; \
+	grep -hv "^hold \|^power " $(CURVES)/hold.log $(CURVES)/power.log; exit $$status
+
+# The datasheet's plots from a whole sign-off run and make curves, for example:
+# make plots RUN=build/signoff/taush LABEL="CI run of c684ded"
+RUN ?= build/signoff/taush
+
+plots:
+	@test -n "$(LABEL)" || { echo "make plots: name the run with LABEL=..."; exit 1; }
+	$(PYTHON) doc/plots/plot_datasheet.py --run $(RUN) --curves $(CURVES) --label "$(LABEL)" --out doc/plots
 
 clean:
 	rm -rf build

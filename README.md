@@ -98,9 +98,11 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 ihp-sg13g2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending.
 
-    make test        # the tests of the benches' own measurement code and of the finger merge
+    make test        # the tests of the benches' own measurement code, the finger merge and the plots' readers
     make signoff     # draws and extracts the core, then runs both sign-off configurations
     make crossings   # each block's shortest bench at five more corners, outside CI (doc/crossings.rst)
+    make curves      # the hold bench over the input range and the power bench over temperature, outside CI
+    make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots in doc/plots
 
 `make signoff` draws the core (`make layout`, build/layout/taush_core.gds), extracts it with `signoff
 extract` and merges its parallel fingers into multi-finger devices (`make extraction`,
@@ -109,6 +111,14 @@ judges the drawn core alone (DRC, LVS, extraction and the hysteresis row), and `
 signoff/taush.toml`, every bench at every corner around the extracted core. `make sim BENCH=function
 CORNER=slow_cold` runs one bench at one corner while designing. `.ci/run` is what CI runs: the tests, then
 `make signoff`, then it prints signoff/pending and its wall and CPU time.
+
+The datasheet's plots are drawn by doc/plots/plot_datasheet.py from a whole sign-off run and from `make
+curves`, and each names its run and whether its figures come from the extracted core, the schematic or the
+model. `make curves` runs the hold bench at five VSENSE and three VREF levels and the power bench at -40, 27
+and 105 C, two ngspice at a time, in about 13 CPU-minutes (build/curves). The power sweep runs at typical,
+slow_cold and fast_hot only, because slow_hot has the process, supply and passives of slow_cold and so lies on
+its sweep. The script needs matplotlib, which `make test` does not. Where a run folder lacks a figure, a
+corner or a sample that a plot needs, it stops with a message before any plot is drawn.
 
 The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock
 through a kit buffer, and takes its supplies from {vdd}. The delay and function benches load OUT with a
@@ -126,7 +136,8 @@ their own.
 (tests/cases), and checks that each bench finds them, that a stand-in that never trips gives no number,
 that trip points beyond the search's first bracket are still found and one beyond its span gives no
 number, and that a stand-in which follows spikes in
-track is caught. It also checks the finger merge against a small netlist with known sums.
+track is caught. It also checks the finger merge against a small netlist with known sums, and the readers of the
+datasheet plots against run folders with known figures, garbled logs and missing runs.
 
 Design notes are in doc/: the design review (doc/design_review.rst), the drawn core
 (doc/layout.rst), the crossings (doc/crossings.rst) and the design failures met so far
