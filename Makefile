@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 CORE := signoff/taush_core.toml
 
-.PHONY: all test signoff sim lock layout extraction layout-png crossings clean
+.PHONY: all test signoff sim lock layout extraction layout-png crossings curves plots clean
 
 all: test signoff
 
@@ -14,6 +14,7 @@ test:
 	$(PYTHON) tests/test_merge_parallel.py
 	$(PYTHON) tests/test_model_bench.py
 	$(PYTHON) tests/run_tests.py
+	$(PYTHON) tests/test_datasheet_data.py
 
 # The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
 signoff: extraction
@@ -43,7 +44,7 @@ extraction: layout
 
 # Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/taush_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/plots/taush_core_layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := ff_1v08_105c ff_1v32_m40c ss_1v32_m40c ss_1v08_m40c_bcs ff_1v32_105c_wcs
@@ -58,6 +59,33 @@ crossings: extraction
 	done; done; \
 	$(PYTHON) crossings/report.py build/crossings doc/crossings_figures.rst "$$(git rev-parse --short HEAD)" \
 	  "$(CROSSINGS)" "$(CROSSING_BENCHES)" || status=1; exit $$status
+
+# DATASHEET CURVES
+# Held error over the input range at every corner and power over temperature, outside CI; runs in build/curves.
+# slow_hot has the process, supply and passives of slow_cold, so the slow_cold sweep over temperature covers both.
+CURVES := build/curves
+HOLD_VSENSE := 0.15,0.2125,0.275,0.3375,0.4
+HOLD_VREF := 0.15,0.275,0.4
+POWER_CORNERS := typical,slow_cold,fast_hot
+POWER_TEMPS := -40,27,105
+
+curves: extraction
+	mkdir -p $(CURVES)
+	git describe --always --dirty > $(CURVES)/commit
+	status=0; \
+	signoff sim $(CONFIG) hold --corner typical,slow_cold,fast_hot,slow_hot --at vsense=$(HOLD_VSENSE) \
+	  --at vref=$(HOLD_VREF) -j 2 --out $(CURVES)/hold > $(CURVES)/hold.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) power --corner $(POWER_CORNERS) --at temp=$(POWER_TEMPS) -j 2 --out $(CURVES)/power \
+	  > $(CURVES)/power.log 2>&1 || status=1; \
+	grep -hv "^hold \|^power " $(CURVES)/hold.log $(CURVES)/power.log; exit $$status
+
+# The datasheet's plots from a whole sign-off run and make curves, for example:
+# make plots RUN=build/signoff/taush LABEL="CI run of c684ded"
+RUN ?= build/signoff/taush
+
+plots:
+	@test -n "$(LABEL)" || { echo "make plots: name the run with LABEL=..."; exit 1; }
+	$(PYTHON) doc/plots/plot_datasheet.py --run $(RUN) --curves $(CURVES) --label "$(LABEL)" --out doc/plots
 
 clean:
 	rm -rf build
