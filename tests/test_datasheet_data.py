@@ -188,11 +188,11 @@ def test_power():
 def test_delay_curve():
     results = []
     curve = data.delay_curve(CASES / "delay_curve_synthetic.csv")
-    rising_far = curve[("rising", "far")]
-    results.append(check("rising from the far end at 5 mV", rising_far[5] == (5.0, 117.6, 111.7)))
+    results.append(check("rising from the far end at 5 mV", curve[("rising", "far")] == [(5.0, 117.6, 111.7)]))
     slowest = dict((point[0], point[1:]) for point in data.slowest(curve))
-    results.append(check("slowest at 5 mV: transistors rising far, model falling far", slowest[5.0] == (117.6, 120.2)))
-    results.append(check("slowest at 0.1 mV", slowest[0.1] == (215.4, 221.9)))
+    results.append(check("slowest at 0.1 mV: transistors rising, model falling", slowest[0.1] == (210.4, 221.9)))
+    results.append(check("slowest at 3 mV: transistors falling, model rising", slowest[3.0] == (125.6, 124.0)))
+    results.append(check("the far edges stay out of the band curve", 5.0 not in slowest and len(slowest) == 6))
     swapped = {case: curve[case] for case in reversed(data.DELAY_CASES)}
     results.append(check("slowest whatever the order of the cases", data.slowest(swapped) == data.slowest(curve)))
 
@@ -204,8 +204,8 @@ def test_delay_curve():
             "a time that is not a number": text.replace("117.6", "x"),
             "a negative time": text.replace("117.6", "-117.6"),
             "an unknown edge": text.replace("5,rising,far", "5,up,far"),
-            "a missing row": text.replace("5,falling,band,109.6,109.6\n", ""),
-            "an overdrive twice": text.replace("10,falling,far", "5,falling,far"),
+            "a missing row": text.replace("3,falling,band,125.6,121.3\n", ""),
+            "an overdrive twice": text.replace("10,falling,band", "3,falling,band"),
             "no falling edge from the far end": "\n".join(line for line in text.splitlines() if "falling,far" not in line),
             "overdrives from 0.2 mV": "\n".join(line for line in text.splitlines() if not line.startswith("0.1,")),
             "a short row": text.replace("5,rising,far,117.6,111.7", "5,rising,far,117.6"),

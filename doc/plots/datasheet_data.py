@@ -19,6 +19,7 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXTRACTED = "* taush_core, extracted by the project"
 DELAY_HEADER = ["overdrive_mv", "edge", "start", "transistor_ns", "model_ns"]
 DELAY_CASES = [(edge, start) for edge in ("rising", "falling") for start in ("band", "far")]
+BAND_CASES = [("rising", "band"), ("falling", "band")]
 
 
 class DataError(Exception):
@@ -245,8 +246,8 @@ def power_over_temperature(root, corners, temperatures):
 # MODEL BENCH DELAY CURVE
 
 def delay_curve(path, span=(0.1, 50)):
-    """{(edge, start): [(overdrive_mv, transistor_ns, model_ns)]} from one corner's delay_curve.csv. Every case must
-    hold the same overdrives, from span[0] to span[1] mV."""
+    """{(edge, start): [(overdrive_mv, transistor_ns, model_ns)]} from one corner's delay_curve.csv. Both edges from
+    inside the band must hold the same overdrives, from span[0] to span[1] mV, and each far case at least one."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: missing")
@@ -276,21 +277,20 @@ def delay_curve(path, span=(0.1, 50)):
     missing = [f"{edge} {start}" for edge, start in DELAY_CASES if not cases.get((edge, start))]
     if missing:
         raise DataError(f"{path}: no rows for " + ", ".join(missing))
-    overdrives = sorted(cases[DELAY_CASES[0]])
-    for case in DELAY_CASES[1:]:
-        if sorted(cases[case]) != overdrives:
-            raise DataError(f"{path}: {case[0]} {case[1]} has other overdrives than {DELAY_CASES[0][0]} {DELAY_CASES[0][1]}")
+    overdrives = sorted(cases[BAND_CASES[0]])
+    if sorted(cases[BAND_CASES[1]]) != overdrives:
+        raise DataError(f"{path}: the falling edges from the band have other overdrives than the rising ones")
     if overdrives[0] > span[0] * 1.001 or overdrives[-1] < span[1] * 0.999:
         raise DataError(f"{path}: overdrives {overdrives[0]:g} to {overdrives[-1]:g} mV do not cover {span[0]:g} to {span[1]:g} mV")
-    return {case: [(overdrive, *cases[case][overdrive]) for overdrive in overdrives] for case in DELAY_CASES}
+    return {case: [(overdrive, *cases[case][overdrive]) for overdrive in sorted(cases[case])] for case in DELAY_CASES}
 
 
 def slowest(curve):
-    """[(overdrive_mv, transistor_ns, model_ns)], each time the longest of the four cases at that overdrive."""
-    overdrives = [point[0] for point in curve[DELAY_CASES[0]]]
+    """[(overdrive_mv, transistor_ns, model_ns)] from inside the band, each time the longer of the two edges."""
+    overdrives = [point[0] for point in curve[BAND_CASES[0]]]
     return [(overdrive,
-             max(curve[case][index][1] for case in DELAY_CASES),
-             max(curve[case][index][2] for case in DELAY_CASES)) for index, overdrive in enumerate(overdrives)]
+             max(curve[case][index][1] for case in BAND_CASES),
+             max(curve[case][index][2] for case in BAND_CASES)) for index, overdrive in enumerate(overdrives)]
 
 
 def delay_curves(root, corners=tuple(CORNERS)):

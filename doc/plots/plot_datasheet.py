@@ -89,19 +89,25 @@ def plot_delay(curves, kind, label, source, output):
         axes.plot(overdrives, [point[1] for point in points], color=COLOURS[corner], marker="o", markersize=3,
                   label=corner_name(corner))
         axes.plot(overdrives, [point[2] for point in points], color=COLOURS[corner], linestyle="--")
+        far = [point for case in data.DELAY_CASES if case[1] == "far" for point in curve[case]]
+        axes.plot([point[0] for point in far], [point[1] for point in far], color=COLOURS[corner], marker="s",
+                  markersize=4, linestyle="none")
+        axes.plot([point[0] for point in far], [point[2] for point in far], color=COLOURS[corner], marker="s",
+                  markersize=4, fillstyle="none", linestyle="none")
     axes.plot([], [], color="gray", marker="o", markersize=3, label="transistors")
     axes.plot([], [], color="gray", linestyle="--", label="model")
+    axes.plot([], [], color="gray", marker="s", markersize=4, linestyle="none", label="from the far end, both edges")
     axes.axhline(500, color="black", linewidth=0.8, linestyle=":")
     axes.text(0.11, 505, "host flip-flop takes OUT", fontsize=7, va="bottom")
     axes.plot(5, 150, marker="x", color="black", linestyle="none", label="limit, 150 ns at 5 mV")
-    longest = max(max(point[1:]) for curve in curves.values() for point in data.slowest(curve))
+    longest = max(max(point[1:]) for curve in curves.values() for case in data.DELAY_CASES for point in curve[case])
     axes.set_xscale("log")
     axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5, 10, 20, 50], ["0.1", "0.2", "0.5", "1", "2", "5", "10", "20", "50"])
     axes.set(xlim=(0.1, 50), ylim=(0, 1.1 * max(longest, 520)), xlabel="Overdrive beyond the trip point (mV)",
              ylabel="CLK falling to OUT (ns)")
     axes.grid(True, which="both", color="lightgray", linewidth=0.5)
     axes.legend(loc="upper right")
-    save(fig, output / "clock_to_output.png", "Clock to output against overdrive, slowest of both edges and starts",
+    save(fig, output / "clock_to_output.png", "Clock to output against overdrive, the slower edge from inside the band, and from the far end",
          f"Run: {label}. Transistors from the {kind} and the real-number model, model testbench.", source)
 
 
