@@ -185,5 +185,12 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
    * - A6
      - The ramp moves 1.6 mV a cycle with no noise, so any hysteresis above about 2 mV toggles once each way.
      - minor
-     - Open. A seeded noise on the ramp input follows in a later change.
-     - Open, on the pending list (ramp_noise).
+     - A seeded Gaussian value of 600 uV rms is added in series with the sensor source for each sample. It
+       covers the preamp's input noise from .noise (514 uV at slow_hot, the largest) and the kT/C of both
+       hold capacitors (145 uV at 105 C), 534 uV in quadrature.
+     - Ramp bench at every corner on the extracted core, with ``signoff sim`` at commit cbeded2. It gave one
+       toggle each way at each corner with 565 uV rms applied, for 160 to 183 s of analysis a corner
+       (169 s at typical without the noise). On a copy with the planted cross-coupled width fault, whose
+       hysteresis is 0.1 mV, it still gave one toggle each way at typical. With 1.6 mV a cycle against
+       0.6 mV rms the rows catch a missing hysteresis only by chance, so chatter is left to the model's long
+       noisy-ramp record.
