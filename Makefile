@@ -79,13 +79,14 @@ curves: extraction
 	  > $(CURVES)/power.log 2>&1 || status=1; \
 	grep -hv "^hold \|^power " $(CURVES)/hold.log $(CURVES)/power.log; exit $$status
 
-# The datasheet's plots from a whole sign-off run and make curves, for example:
+# The datasheet's plots and its table of characteristics from a whole sign-off run and make curves, for example:
 # make plots RUN=build/signoff/taush LABEL="CI run of c684ded"
 RUN ?= build/signoff/taush
 
 plots:
 	@test -n "$(LABEL)" || { echo "make plots: name the run with LABEL=..."; exit 1; }
 	$(PYTHON) doc/plots/plot_datasheet.py --run $(RUN) --curves $(CURVES) --label "$(LABEL)" --out doc/plots
+	$(PYTHON) doc/plots/datasheet_table.py --run $(RUN) --label "$(LABEL)" --out doc/datasheet_figures.rst
 
 clean:
 	rm -rf build

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+import argparse
+import statistics
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet_data as data  # noqa: E402
+
+# (parameter, conditions, bench, figures printed by the bench, unit, digits)
+ROWS = [
+    ("Hysteresis, upper less lower trip point", "VREF 0.15 and 0.40 V", "hysteresis", ["hysteresis_mv"], "mV", 1),
+    ("Upper trip point, VSENSE - VREF", "VREF 0.15 and 0.40 V", "hysteresis", ["upper_mv"], "mV", 1),
+    ("Lower trip point, VSENSE - VREF", "VREF 0.15 and 0.40 V", "hysteresis", ["lower_mv"], "mV", 1),
+    ("Clock to output", "5 mV beyond the trip point, both edges, from the band and from the far end",
+     "delay", ["clock_to_out_ns"], "ns", 1),
+    ("Decision time, transistors", "0.3 mV beyond the trip point, both edges, from the band, VREF 0.275 V",
+     "model", ["rising_0p3mv_transistor_ns", "falling_0p3mv_transistor_ns"], "ns", 0),
+    ("Decision time, model", "as above", "model", ["rising_0p3mv_model_ns", "falling_0p3mv_model_ns"], "ns", 0),
+    ("Overdrive at which OUT may still move at the capture edge", "decision-time law of the model, both edges",
+     "model", ["rising_capture_window_uv", "falling_capture_window_uv"], "uV", 0),
+    ("Held error, held difference less input difference", "400 ns into hold, VSENSE and VREF at 0.15 and 0.40 V",
+     "hold", ["error_mv"], "mV", 2),
+    ("Largest terminal-pair voltage of a bootstrap device", "clocked, inputs at 0.15 and 0.40 V",
+     "hold", ["bootstrap_max_v"], "V", 3),
+    ("Supply power, enabled", "1 MS/s, VSENSE = VREF = 0.25 V", "power", ["power_uw"], "uW", 2),
+    ("Supply current with EN low", "IBIAS branch included", "power", ["disabled_ua"], "uA", 3),
+    ("Preamp input noise, rms, estimate from .noise", "1 Hz to 100 GHz", "noise", ["input_noise_uv"], "uV", 0),
+    ("kT/C noise of one hold capacitor, rms", "from .noise", "model", ["ktc_uv"], "uV", 0),
+    ("Non-overlap of PH1 and PH2", "10 % points", "clockgen", ["nonoverlap_ph1_ph2_ns", "nonoverlap_ph2_ph1_ns"], "ns", 2),
+    ("Buffer current after a 100 us supply ramp against a step", "each decision state", "startup",
+     ["current_ratio"], "", 3),
+    ("Model trip point less the transistors'", "both trip points, VREF 0.15 and 0.40 V", "model",
+     ["trip_error_mv"], "mV", 2),
+]
+
+
+def figure_values(root, bench, names):
+    """{corner: [values]} of the named figures over every run of one bench, and the netlist the runs hold."""
+    found = {}
+    folders = []
+    for corner, _, sample, folder in data.runs(root, bench):
+        if sample is not None:
+            continue
+        folders.append(folder)
+        for name in names:
+            found.setdefault(corner, []).extend(data.numbers(folder / "run.log", name) if (folder / "run.log").is_file()
+                                                else data.numbers(folder / "command.log", name))
+    if not found:
+        raise data.DataError(f"{bench}: no run outside the mismatch samples")
+    return found, kind(folders, bench)
+
+
+def kind(folders, bench):
+    if bench == "model":
+        return "transistors (extracted core) and model"
+    try:
+        return data.one_kind(folders)
+    except data.DataError:
+        # A block bench holds no core and simulates only schematics.
+        texts = [(folder / "cells.spice").read_text(errors="replace") for folder in folders]
+        if any(".subckt taush_core " in text for text in texts):
+            raise
+        return "schematic"
+
+
+def fmt(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def table_row(parameter, conditions, values, unit, digits, source):
+    everything = [value for corner_values in values.values() for value in corner_values]
+    typical = values.get("typical", [])
+    if typical and min(typical) != max(typical):
+        typ = f"{fmt(min(typical), digits)} to {fmt(max(typical), digits)}"
+    elif typical:
+        typ = fmt(typical[0], digits)
+    else:
+        typ = ""
+    return [parameter, conditions, fmt(min(everything), digits), typ, fmt(max(everything), digits), unit, source]
+
+
+def offset_row(root):
+    samples = data.offset_samples(root)
+    bounds = []
+    typical = []
+    for (corner, vref), values in samples.items():
+        mean, sigma = statistics.mean(values), statistics.stdev(values)
+        bounds += [mean - 3 * sigma, mean + 3 * sigma]
+        if corner == "typical":
+            typical.append(mean)
+    folders = [folder for corner, _, sample, folder in data.runs(root, "offset") if sample is not None]
+    return ["Trip-midpoint offset, mean less and plus 3 sigma", "30 mismatch samples, typical, slow_cold and fast_hot, "
+            "VREF 0.15 and 0.40 V", fmt(min(bounds), 1), f"{fmt(min(typical), 1)} to {fmt(max(typical), 1)} (mean)",
+            fmt(max(bounds), 1), "mV", data.one_kind(folders)]
+
+
+def render(rows, label):
+    header = ["Parameter", "Conditions", "Min", "Typical", "Max", "Unit", "Netlist"]
+    lines = [f".. Generated by doc/plots/datasheet_table.py from the {label}. Do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", "   :widths: 24 30 8 10 8 5 15", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + row[0])
+        lines += ["     - " + cell for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", required=True, help="a sign-off run folder, such as build/signoff/taush")
+    parser.add_argument("--label", required=True, help="the run's name, such as 'CI run of 1234abc'")
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args()
+    if not arguments.label.strip():
+        parser.error("the run needs a name")
+    root = Path(arguments.run)
+    try:
+        rows = []
+        for parameter, conditions, bench, names, unit, digits in ROWS:
+            values, source = figure_values(root, bench, names)
+            rows.append(table_row(parameter, conditions, values, unit, digits, source))
+            if bench == "hysteresis" and names == ["lower_mv"]:
+                rows.append(offset_row(root))
+    except data.DataError as problem:
+        print(f"datasheet_table: {problem}", file=sys.stderr)
+        sys.exit(1)
+    Path(arguments.out).write_text(render(rows, arguments.label))
+
+
+if __name__ == "__main__":
+    main()
