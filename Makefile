@@ -15,6 +15,7 @@ test:
 	$(PYTHON) tests/test_model_bench.py
 	$(PYTHON) tests/run_tests.py
 	$(PYTHON) tests/test_datasheet_data.py
+	$(PYTHON) tests/test_datasheet_table.py
 
 # The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
 signoff: extraction
