@@ -5,19 +5,20 @@
 * The two searches share the samples: in the low state the next sample tests the upper trip point, in the
 * high state the lower one, so a flip moves the other search on. A restore sample at the far end of the span
 * sets the state only where one search is done and the other needs the other state.
-* Each search starts in the bracket of plus and minus 25 mV, which takes 9 samples to 0.1 mV where the whole
-* span takes 10. A search that closes on an end of the bracket that it never tested goes on from there to
-* the end of the span, so a trip point beyond 25 mV costs samples but is still found.
+* The upper search starts in the bracket from 0 to 25 mV and the lower one from -25 mV to 0, which take 8
+* samples each to 0.1 mV where the whole span takes 10. A search that closes on an end of its bracket that it
+* never tested goes on from there to the end of the span, so a trip point beyond 25 mV or on the other side
+* of zero costs samples but is still found.
 let vddv = @vdd[dc]
 let vr = @vref_src[dc]
 let span = 40m
 let bracket = 25m
 let resolution = 0.1m
 let lastsample = k + 60
-let upper_lo = -bracket
+let upper_lo = 0
 let upper_hi = bracket
 let lower_lo = -bracket
-let lower_hi = bracket
+let lower_hi = 0
 let upper_done = 0
 let lower_done = 0
 let upper = 0
@@ -63,14 +64,14 @@ dowhile (upper_done + lower_done) < 2
       let upper_hi = span
       let upper_done = 0
     end
-    if upper_lo eq -bracket
+    if upper_lo eq 0
       let upper_lo = -span
       let upper_done = 0
     end
   end
   if (lower_hi - lower_lo) le resolution
     let lower_done = 1
-    if lower_hi eq bracket
+    if lower_hi eq 0
       let lower_hi = span
       let lower_done = 0
     end

@@ -29,16 +29,16 @@ module taush_model_tb;
   endtask
 
   // TRIP SEARCH
-  // The same clocked bisection as the transistor benches: a bracket of plus and minus 25 mV widened to
-  // 40 mV when a search closes on an end it never tested, 0.1 mV resolution, shared samples and restore
-  // samples, at most 60 samples.
+  // The same clocked bisection as the transistor benches: brackets of 0 to 25 mV (upper) and -25 mV to 0
+  // (lower), widened to the 40 mV span when a search closes on an end it never tested, 0.1 mV resolution,
+  // shared samples and restore samples, at most 60 samples.
   task automatic trip_search(input real reference, output real upper, output real lower, output integer faults);
     real span = 40.0e-3, bracket = 25.0e-3, resolution = 0.1e-3;
     real upper_lo, upper_hi, lower_lo, lower_hi, x;
     integer kind, target, upper_done, lower_done, samples;
     logic state;
-    upper_lo = -bracket; upper_hi = bracket;
-    lower_lo = -bracket; lower_hi = bracket;
+    upper_lo = 0.0; upper_hi = bracket;
+    lower_lo = -bracket; lower_hi = 0.0;
     upper_done = 0; lower_done = 0; faults = 0; samples = 0;
     kind = 0; target = 0;
     vref = reference;
@@ -53,11 +53,11 @@ module taush_model_tb;
       if (upper_hi - upper_lo <= resolution) begin
         upper_done = 1;
         if (upper_hi == bracket) begin upper_hi = span; upper_done = 0; end
-        if (upper_lo == -bracket) begin upper_lo = -span; upper_done = 0; end
+        if (upper_lo == 0.0) begin upper_lo = -span; upper_done = 0; end
       end
       if (lower_hi - lower_lo <= resolution) begin
         lower_done = 1;
-        if (lower_hi == bracket) begin lower_hi = span; lower_done = 0; end
+        if (lower_hi == 0.0) begin lower_hi = span; lower_done = 0; end
         if (lower_lo == -bracket) begin lower_lo = -span; lower_done = 0; end
       end
 
