@@ -1,4 +1,4 @@
-TAUSH buffer start-up, a 100 us supply ramp against a 10 ns step, in each decision state
+TAUSH power-up with EN high and the clock running, buffer start-up and the samples that follow
 .param vsense=0.25 vref=0.25
 .include ../cells/taush.spice
 .include fixture.spice
@@ -19,49 +19,97 @@ set num_threads=1
 save i(vcopy) v(xdut.xcore.xbuf_bias) v(out)
 let vddv = @vdd[dc]
 let vr = @vref_src[dc]
-let ramps = vector(2)
-let ramps[0] = 100u
-let ramps[1] = 10n
-let current = vector(4)
-let bias = vector(4)
+
+* POWER-UP WITH EN HIGH
+* EN is never held low and rises with aux through its buffer. CLK starts high, so the supply rises in a track
+* phase, and the samples stay on the falling edges at whole microseconds.
+alter @ven_start[pwl] = [ 0 0 1 0 ]
+alter @vclk_src[pulse] = [ $&vddv 0 1u 1n 1n 499n 1u ]
+
+* RUNS
+* 100 ns ramps in the band and 40 mV beyond each trip point, 10 ns steps beyond each trip point, and 100 us
+* ramps as the first, whose buffer current is compared with the steps'.
+let rises = vector(8)
+let offsets = vector(8)
+let rises[0] = 100n
+let rises[1] = 100n
+let rises[2] = 100n
+let rises[3] = 10n
+let rises[4] = 10n
+let rises[5] = 100u
+let rises[6] = 100u
+let rises[7] = 100u
+let offsets[0] = -40m
+let offsets[1] = 0
+let offsets[2] = 40m
+let offsets[3] = -40m
+let offsets[4] = 40m
+let offsets[5] = -40m
+let offsets[6] = 0
+let offsets[7] = 40m
+let current = vector(8)
+let bias = vector(8)
+let wrong = 0
 let run = 0
 
-* Every supply, the bias current and EN rise together. The state is set by the input, 40 mV either way.
-while run < 4
-  let state = floor(run/2)
-  let rise = ramps[run - 2*state]
-  let vs = vr + (2*state - 1)*40m
+while run < 8
+  let rise = rises[run]
+  let offset = offsets[run]
+  let vs = vr + offset
   alter vsense_src dc = $&vs
   alter @vdd[pwl] = [ 0 0 $&rise $&vddv ]
   alter @vaux[pwl] = [ 0 0 $&rise $&vddv ]
-  alter @ven_src[pwl] = [ 0 0 $&rise $&vddv ]
   alter @iibias[pwl] = [ 0 0 $&rise 0.25u ]
   let tstop = rise + 5u
   let tfrom = rise + 3u
   tran 1n $&tstop 0 10n
+
+  unlet buffer_current
+  unlet bias_node
   meas tran buffer_current avg i(vcopy) from=$&tfrom to=$&tstop
   meas tran bias_node avg v(xdut.xcore.xbuf_bias) from=$&tfrom to=$&tstop
   let current[run] = buffer_current
   let bias[run] = bias_node
+
+* CAPTURED SAMPLES
+* The host takes OUT on each rising CLK edge, half a microsecond after a sample, counted from 2 us after
+* the supply has settled, since the preset sequence needs an arming, a track and a release phase. OUT must
+* lie under 10 % of the supply in the band and below it, and over 90 % above it.
+  let capture = (ceil((rise + 1.5u)/1u) + 0.5)*1u
+  while capture < tstop
+    unlet level
+    meas tran level find v(out) at=$&capture
+    let fraction = level/vddv
+    let missed = (offset gt 0)*(fraction lt 0.9) + (offset le 0)*(fraction gt 0.1)
+    if missed > 0
+      let wrong = wrong + 1
+      let at_us = capture*1e6
+      let offset_mv = offset*1e3
+      let rise_ns = rise*1e9
+      echo "wrong sample at $&at_us us: rise $&rise_ns ns, input $&offset_mv mV, OUT at $&fraction of the supply"
+    end
+    let capture = capture + 1u
+  end
   let run = run + 1
 end
 
-let ratio_low = current[0]/current[1]
-let ratio_high = current[2]/current[3]
-let ua_low = current[1]*1e6
-let ua_high = current[3]*1e6
+let ratio_low = current[5]/current[3]
+let ratio_high = current[7]/current[4]
+let ua_low = current[3]*1e6
+let ua_high = current[4]*1e6
 echo "current_ratio = $&ratio_low"
 echo "current_ratio = $&ratio_high"
 echo "buffer_current_low_ua = $&ua_low"
 echo "buffer_current_high_ua = $&ua_high"
-let bias_low_ramp = bias[0]
-let bias_low_step = bias[1]
-let bias_high_ramp = bias[2]
-let bias_high_step = bias[3]
+let bias_low_ramp = bias[5]
+let bias_low_step = bias[3]
+let bias_high_ramp = bias[7]
+let bias_high_step = bias[4]
 echo "bias_node_low_ramp_v = $&bias_low_ramp"
 echo "bias_node_low_step_v = $&bias_low_step"
 echo "bias_node_high_ramp_v = $&bias_high_ramp"
 echo "bias_node_high_step_v = $&bias_high_step"
+echo "wrong_samples = $&wrong"
 rusage time
 .endc
 .end
