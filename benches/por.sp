@@ -32,6 +32,7 @@ tran 1n 1u 0 10n
 let half = v(enable) - 0.5*v(vdd)
 meas tran release_fast when half=0 rise=last
 let release_fast_ns = release_fast*1e9
+echo "release_fast_ns = $&release_fast_ns"
 
 * SLOW RAMP
 alter @vdd[pwl] = [ 0 0 100u $&vddv ]
@@ -45,7 +46,6 @@ meas tran release_v find v(vdd) when half=0 rise=last
 meas tran supply_current avg i(vpor) from=105u to=110u
 let current_na = -supply_current*1e9
 
-echo "release_fast_ns = $&release_fast_ns"
 echo "release_v = $&release_v"
 echo "current_na = $&current_na"
 rusage time

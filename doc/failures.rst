@@ -91,6 +91,30 @@ OUT high after EN rises with the input in the band
    Fixed with a DECIDE phase that keeps the mirror switches closed while the clamp is on, and the buffer
    enabled by PRESETB, so that it cannot read the clamped state as high.
 
+Power-on reset letting go at 0.17 V at fast_hot
+   The supply detector alone, fed by a copy of the bias cell's IBIAS diode with the supply and IBIAS swept
+   together, by hand at the four corners. The first stack, a PMOS and an NMOS diode of 0.15 um by 4 um, was
+   judged at under 0.3 uA per square. At ff and 105 C the NMOS diode needs only about 50 mV there, so the
+   reset let go at 0.17 V, before the gates that it holds could switch. Diodes of 0.15 um by 14 um, judged
+   at half of a 17 nA share of IBIAS (about 0.8 uA per square), moved the release on a 100 us ramp to
+   0.42 V at fast_hot, 0.72 V at typical, 0.73 V at slow_hot and 0.88 V at slow_cold (``signoff sim`` of the
+   por bench). Longer diodes would raise fast_hot further, but they push slow_cold toward 1.08 V and slow
+   the release after a fast ramp.
+
+Power-on reset letting go 0.55 us after a 100 ns ramp at slow_cold
+   The detector alone on the fixture's ramp. The benches need the preset sequence armed in the PH2 before
+   0.5 us, so the reset must let go by 0.45 us. With 0.15 um by 16 um diodes the stack's nominal 12.5 nA
+   charged their gates too slowly. A 0.15 pF MIM capacitor from the supply to the top of the stack now
+   carries the stack through the ramp, and its share of IBIAS rose to 17 nA. The reset now lets go 0.12 to
+   0.27 us after the ramp starts at the four corners. A shorter comparison mirror, also tried, moved the
+   release to 0.18 V at fast_hot and 0.95 V at slow_cold, because the mirror ratio changes with length, so
+   the diodes and their mirrors keep one length.
+
+Power-on reset ready during a fast ramp
+   The detector alone on the fixture's ramp. The compare node lagged the supply, and the output inverter
+   raised ready at 0.50 V at typical and 0.31 V at fast_hot, below the release on a slow ramp. A 6 fF MIM
+   capacitor from the supply to the compare node holds it high until the stack pulls it down.
+
 Layout
 ------
 
