@@ -64,6 +64,8 @@ while run < 8
   let tfrom = rise + 3u
   tran 1n $&tstop 0 10n
 
+* A failed measure keeps the value of the run before. Each name is cleared first, so that a failure is an
+* ngspice error on the line that uses it, which voids the run.
   unlet buffer_current
   unlet bias_node
   meas tran buffer_current avg i(vcopy) from=$&tfrom to=$&tstop
