@@ -32,6 +32,8 @@ CASES_RUN = [
     ("hysteresis", "standin_high", {"upper_mv": (35.0, 0.1), "lower_mv": (27.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
     ("hysteresis", "standin_low", {"upper_mv": (-27.0, 0.1), "lower_mv": (-35.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
     ("hysteresis", "standin_beyond", {"hysteresis_mv": "failed"}),
+    ("startup", "standin_sampled", {"wrong_samples": (0, 0)}),
+    ("startup", "standin_stuck", {"wrong_samples": (9, 0)}),
 ]
 
 # The configuration's own simulator options, so that the stand-ins run as the sign-off runs do.
