@@ -1,7 +1,7 @@
 .subckt taush_por EN IBIAS ENABLE VDD VSS
 
 * SUPPLY DETECTOR
-* The stack draws its share of IBIAS only once the supply exceeds a PMOS and an NMOS gate voltage at about
+* The stack draws its share of IBIAS only once the supply exceeds a PMOS and an NMOS gate voltage near
 * 1 uA per square, which tracks what the preamp and the decision circuit need over process and temperature.
 * The mirrors are series units of the IBIAS diode's own 0.25u/1u so that their ratio holds at every corner.
 XMB1 stack_top IBIAS source1 VDD sg13_lv_pmos w=0.25u l=1u ng=1 ; three units in series, 17 nA
@@ -27,7 +27,7 @@ XMH2 hysteresis_mid diode_gate hysteresis VSS sg13_lv_nmos w=0.15u l=7u ng=1
 XMHS hysteresis ready VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * FAST RAMP
-* XCK charges the stack within a 100 ns supply ramp, and on a slow ramp it carries under 1 nA. XCS holds sense
+* XCK charges the stack within a 100 ns supply ramp, and on a 100 us ramp it adds about 2 nA. XCS holds sense
 * at the supply while the supply rises fast, so ready starts low.
 XCK VDD stack_top cap_cmim w=10u l=10u
 XCS VDD sense cap_cmim w=2u l=2u
