@@ -49,7 +49,7 @@ layout-png: layout
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := ff_1v08_105c ff_1v32_m40c ss_1v32_m40c ss_1v08_m40c_bcs ff_1v32_105c_wcs
-CROSSING_BENCHES := switch formula buffer bias clockgen hold hysteresis
+CROSSING_BENCHES := switch formula buffer bias clockgen por hold hysteresis
 
 crossings: extraction
 	mkdir -p build/crossings
