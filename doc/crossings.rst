@@ -90,3 +90,41 @@ Every block works at every crossing, and every row is met but one.
   clock generator's non-overlap, which the row holds, is 2.58 ns there.
 - The input pair's least V_SD over the trip search is 114 mV at ff 1.32 V -40 C, the least of all the
   runs.
+
+Power-on reset
+--------------
+
+The power-on reset came after that run, so its block bench (benches/por.sp) was run alone at the five
+crossings with ``signoff sim`` at commit fdf6d9e (a few CPU-seconds each). It lets the preset sequence go
+where the comparator works, and always before the fixture's 0.45 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff 1.08 V 105 C
+     - ff 1.32 V -40 C
+     - ss 1.32 V -40 C
+     - ss 1.08 V -40 C, bcs
+     - ff 1.32 V 105 C, wcs
+   * - supply at release on a 100 us ramp (V)
+     - 0.468
+     - 0.849
+     - 0.866
+     - 0.879
+     - 0.418
+   * - release after a 100 ns ramp (ns)
+     - 144
+     - 113
+     - 153
+     - 263
+     - 124
+   * - reset current (nA)
+     - 65
+     - 34
+     - 32
+     - 32
+     - 70
+
+The release is highest at ss 1.08 V -40 C with bcs passives, 0.20 V under the supply, and lowest at fast
+process and 105 C, where the comparator itself still decides correctly at 0.40 V.
