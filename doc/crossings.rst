@@ -127,4 +127,6 @@ where the comparator works, and always before the fixture's 0.45 us.
      - 70
 
 The release is highest at ss 1.08 V -40 C with bcs passives, 0.20 V under the supply, and lowest at fast
-process and 105 C, where the comparator itself still decides correctly at 0.40 V.
+process and 105 C. At the locked fast_hot corner the comparator decided correctly at a fixed 0.40 V supply
+in hand runs, and the reset there lets go at 0.42 V. The comparator's least supply was not run at the
+crossings.
