@@ -131,7 +131,7 @@ Review of the first cut on transistors
 --------------------------------------
 
 The first cut was reviewed again by reading its netlists and decks and by short simulations on copies. The
-findings below carry the identifiers A1 to A6 of that review. Each has its test or run.
+findings below carry the identifiers A1 to A7 of that review. Each has its test or run.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,15 @@ findings below carry the identifiers A1 to A6 of that review. Each has its test 
      - EN tied high and the clock running from power-up, input inside the band. The preset sequence's latches
        power up in any state, and the clamp may never act.
      - serious
-     - Open. A power-on reset follows in a later change.
-     - Open, on the pending list (powerup_en_high).
+     - A power-on reset (taush_por) gates EN into the clock generator until the supply exceeds a PMOS and an
+       NMOS gate voltage at about 0.8 uA per square, which lets go at 0.42 V (fast_hot) to 0.88 V
+       (slow_cold) on a 100 us ramp, where the comparator already decides correctly.
+     - Start-up bench at every corner on the extracted core, row powerup, which counts wrong captures from
+       2 us after ramps of 100 ns and 100 us with EN high and CLK high from time zero, in the band and 40 mV
+       beyond each trip point. On a copy of commit 196a043 with the reset taken out, the same bench also gave
+       none at typical and slow_cold, because the latches power up cleared in simulation. With 30 fF added
+       in decks of our own, not kept, so that the release latch powers up set and the decision circuit
+       high, the 100 ns runs at typical gave 3 wrong samples without the reset and none with it.
    * - A4
      - The hysteresis bench's least V_SD of the input pair ran over power-up and EN low, and read -17 to
        -67 mV.
