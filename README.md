@@ -10,14 +10,16 @@ absolute temperature. The circuit runs from 1.08 to 1.32 V and -40 to 105 C.
 
 Every block is hand-written SPICE on sg13_lv devices. The core (both switches, the preamp, the decision
 circuit and the buffer) is drawn in Magic from the kit's device generators and signed off on its own, and
-every bench that holds the core simulates its extraction. The clock generator and the bias mirror tree stay
-schematic. The real-number model and the datasheet are not written yet.
+every bench that holds the core simulates its extraction. The clock generator, the bias mirror tree and the
+power-on reset stay schematic. A real-number SystemVerilog model (model/taush_model.sv), run in Icarus
+Verilog, takes its parameters from block simulations at each corner and runs the long noisy-ramp chatter
+record. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
                  PH1 PH1B PH2 PH2B DECIDE DECIDEB PRESETB
-         CLK -->[taush_clockgen]------+-----------------+------------------+
-          EN ---------+               |                 |                  |
+         CLK -->[taush_clockgen]<--ENABLE--[taush_por]<-- EN, IBIAS
+                      |               |                 |                  |
                       v               v                 v                  v
     VSENSE -10k-->[taush_switch]--HS-->+-------------+  +---------------+  +--------------+
                                        |taush_preamp |=>|taush_decision |=>| taush_buffer |--> OUT
@@ -29,7 +31,8 @@ schematic. The real-number model and the datasheet are not written yet.
 PH1 tracks while CLK is high and the sample is taken on the falling edge of CLK. The preamp's mirrors
 connect to its loads only while DECIDE is high, which is in hold and while the preset holds the decision
 circuit, so the comparator acts on the sample alone. The preset is a clamp on the decision circuit that
-holds OUT low from EN low until the end of the first complete track phase after EN rises.
+holds OUT low from EN low until the end of the first complete track phase after EN rises. A power-on reset
+holds the same sequence after every power-up, whatever EN does, until the supply can serve the comparator.
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
@@ -39,7 +42,7 @@ holds OUT low from EN low until the end of the first complete track phase after 
 | VREF | analog in | 0.15 to 0.40 V through 10 kOhm | reference |
 | CLK | digital in | 1 MHz, 50 % duty | high tracks, the falling edge samples |
 | EN | digital in | VSS or VDD | high enables |
-| IBIAS | analog | 0.25 uA drawn out of the pin | feeds the mirror tree from a diode-connected PMOS |
+| IBIAS | analog | 0.25 uA drawn out of the pin, rising with the supply | feeds the mirror tree and the power-on reset from a diode-connected PMOS |
 | OUT | digital out | VSS to VDD | drives one sg13g2 flip-flop D input, which takes it on the rising CLK edge |
 
 | Cell | Schematic | Layout |
@@ -52,6 +55,7 @@ holds OUT low from EN low until the end of the first complete track phase after 
 | taush_buffer | cells/taush_buffer.spice | in taush_core |
 | taush_bias | cells/taush_bias.spice | schematic only |
 | taush_clockgen | cells/taush_clockgen.spice | schematic only |
+| taush_por | cells/taush_por.spice | schematic only |
 
 ## Results
 
@@ -94,13 +98,16 @@ against the extraction, and doc/crossings.rst gives the blocks at five more corn
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the machine, beside ngspice, Magic and the
-ihp-sg13g2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+The project needs `signoff`, the sign-off command installed on the machine, beside ngspice, Magic, Icarus
+Verilog (iverilog and vvp) and the ihp-sg13g2 kit under PDK_ROOT. The datasheet's plots also need
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on the pending list, signoff/pending.
 
     make test        # the tests of the benches' own measurement code, the finger merge and the plots' readers
     make signoff     # draws and extracts the core, then runs both sign-off configurations
     make crossings   # each block's shortest bench at five more corners, outside CI (doc/crossings.rst)
+    make curves      # held error over the input range and power over temperature, outside CI
+    make plots RUN=build/signoff/taush LABEL="..."   # the datasheet's plots and table from a whole run
     make curves      # the hold bench over the input range and the power bench over temperature, outside CI
     make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots in doc/plots
 
@@ -125,12 +132,22 @@ through a kit buffer, and takes its supplies from {vdd}. The delay and function 
 sg13g2_dfrbp_1 on its own supply and read its Q. The other benches never read Q and load OUT and CLK with
 the flip-flop's largest pin capacitance from the kit's Liberty data (benches/host_load.spice), which
 saves about a fifth of their time. Trip points are found with the clock running, by a clocked bisection
-to 0.1 mV (benches/trip_search.ctl) in which the two searches share about 20 samples, and sample sequences
+to 0.1 mV (benches/trip_search.ctl) in which the two searches share about 18 samples, and sample sequences
 are played and checked against the host flip-flop by benches/play_samples.ctl. Benches reach nets inside
 the core by the names that the extraction gives them (xdut.xcore.xsense_gate for the gate node of the
 sense switch), so they run only on the extraction. The block benches switch, comparator, formula,
 buffer, clockgen and bias were used to design the blocks, and formula, buffer and clockgen carry rows of
 their own.
+
+The model bench (model/model_bench.py) is a command bench. At each corner it runs, through the sign-off
+header and netlist, three clocked trip searches of the whole detector at VREF 0.15, 0.275 and 0.40 V, with
+the held nodes read against the sources in the same runs for each switch's pedestal and droop. At 0.275 V
+the same run goes on to time both edges at 0.1 to 50 mV of overdrive and from the far end of the range.
+A .noise run gives the preamp's input noise and the hold capacitor's kT/C. The script writes the model's
+parameter file, runs the model's testbench (model/taush_model_tb.sv) in Icarus Verilog on the same clocked
+bisection, and prints the model's trip points less the transistors' (row model_trip), the toggles of a
+20,000-sample noisy ramp each way (row chatter) and both delays at 0.3, 3 and 50 mV. It fails on a
+missing or garbled parameter file, an unknown OUT or any failed measure.
 
 `make test` runs the row benches on behavioural stand-ins for the detector whose figures are known
 (tests/cases), and checks that each bench finds them, that a stand-in that never trips gives no number,
@@ -139,6 +156,6 @@ number, and that a stand-in which follows spikes in
 track is caught. It also checks the finger merge against a small netlist with known sums, and the readers of the
 datasheet plots against run folders with known figures, garbled logs and missing runs.
 
-Design notes are in doc/: the design review (doc/design_review.rst), the drawn core
-(doc/layout.rst), the crossings (doc/crossings.rst) and the design failures met so far
-(doc/failures.rst).
+Design notes are in doc/: the datasheet (doc/datasheet.rst), the design review
+(doc/design_review.rst), the drawn core (doc/layout.rst), the crossings (doc/crossings.rst) and the design
+failures met so far (doc/failures.rst).
