@@ -17,9 +17,11 @@ test:
 	$(PYTHON) tests/test_datasheet_data.py
 	$(PYTHON) tests/test_datasheet_table.py
 
-# The whole sign-off run: the drawn core on its own, then every bench at every corner on its extraction
+# The whole sign-off run: the drawn core on its own and every bench at every corner on its extraction. The
+# core's short run goes beside the long one on two slots, and its log is printed once both are done.
 signoff: extraction
-	status=0; signoff run $(CORE) || status=$$?; signoff run $(CONFIG) || status=$$?; exit $$status
+	status=0; signoff run $(CORE) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=$$?; wait $$core || status=$$?; cat build/signoff_core.log; exit $$status
 
 # One bench at one corner while designing, for example: make sim BENCH=hysteresis CORNER=slow_cold
 sim:

@@ -225,3 +225,25 @@ Sign-off run over its CPU budget
 
    With these cuts and the merge the CI run of commit c684ded took 172 CPU-minutes and 24 minutes on 8
    cores, with the drawn core signed off on its own and every bench on its extraction.
+
+Power-on reset missing from the core's own configuration
+   The first CI run after the power-on reset joined the top level, of commit 29b36f9. The core's own
+   configuration reads the blocks around the core as plain SPICE includes, and the reset was not among them,
+   so every hysteresis run there stopped on an unknown subcircuit. The model bench lists its blocks in cell
+   and would have stopped the same way. Both now list the reset, and the model bench was run again at
+   slow_hot and fast_hot with ``signoff sim``.
+
+Sign-off run over its CPU budget again
+   The CI run of commit 0c4f3fe, with the model bench, the power-up runs and the two new planted faults,
+   passed but took 231 CPU-minutes and 37 minutes on 8 cores. Offset was 112 CPU-minutes of it, start-up
+   24, function 16, ramp 14, delay 12 and the model 10, and the faults took 8 minutes of wall time.
+
+   * The upper search now starts from 0 to 25 mV and the lower from -25 mV to 0, one sample less each at
+     the same resolution (17 to 22 samples a search in that run). The stand-ins with both trip points on one
+     side of zero still pass.
+   * The offset, ramp and start-up decks set reltol=3e-4, since they read only flips, edge counts, settled
+     currents and captured levels. 18 offset runs at typical, slow_cold and fast_hot gave the same midpoints
+     as that CI run in 18 of 18 for 27 % less CPU time, and the start-up bench at slow_cold gave the same
+     figures for 23 % less. The hysteresis, delay, hold and model benches keep 1e-4.
+   * The model bench runs its three trip searches side by side, and the core's own sign-off run goes beside
+     the whole detector's on two slots.

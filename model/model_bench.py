@@ -211,23 +211,36 @@ def write_parameters(params, path):
 
 # RUNS
 
-def run(command, log, cwd):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0:
-        raise BenchError("%s exited with %d, see %s" % (command[0], result.returncode, log))
+def launch(command, log, cwd):
+    handle = open(log, "w")
+    return subprocess.Popen(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT), handle, log
+
+
+def finish(started):
+    process, handle, log = started
+    process.wait()
+    handle.close()
+    with open(log) as reader:
+        text = reader.read()
+    if process.returncode != 0:
+        raise BenchError("%s exited with %d, see %s" % (process.args[0], process.returncode, log))
     return text
 
 
-def ngspice(deck, directory):
-    text = run(["ngspice", "-b", deck], deck[:-3] + ".log", directory)
+def run(command, log, cwd):
+    return finish(launch(command, log, cwd))
+
+
+def checked(text, deck):
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "measure failed" in lowered or "failed to" in lowered:
             raise BenchError("ngspice in %s: %s" % (deck, line.strip()))
     return text
+
+
+def ngspice(deck, directory):
+    return checked(run(["ngspice", "-b", deck], deck[:-3] + ".log", directory), deck)
 
 
 def deck_head(title, header, netlist):
@@ -316,13 +329,27 @@ def main():
         raise BenchError("%s is not set; run under signoff" % missing)
 
     # BLOCK SIMULATIONS
-    trips, pedestals, droops = [], [], []
-    delays = None
+    # The three trip searches are independent single-threaded runs, so they run side by side.
+    decks, started = [], []
     for index, level in enumerate(LEVELS):
         deck = os.path.join(directory, "trip_%d.sp" % index)
         with open(deck, "w") as handle:
             handle.write(trip_deck(level, header, netlist, with_delays=(index == 1)))
-        text = ngspice(deck, directory)
+        decks.append(deck)
+        started.append(launch(["ngspice", "-b", deck], deck[:-3] + ".log", directory))
+    texts = []
+    problems = []
+    for deck, job in zip(decks, started):
+        try:
+            texts.append(checked(finish(job), deck))
+        except BenchError as problem:
+            problems.append(str(problem))
+    if problems:
+        raise BenchError("; ".join(problems))
+
+    trips, pedestals, droops = [], [], []
+    delays = None
+    for index, (level, text) in enumerate(zip(LEVELS, texts)):
         if echoed(text, "search_faults") != 0:
             raise BenchError("transistor trip search at %g V had faults" % level)
         trips.append((echoed(text, "upper_mv") / 1e3, echoed(text, "lower_mv") / 1e3))
