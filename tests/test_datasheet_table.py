@@ -8,20 +8,10 @@ sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import datasheet_data as data  # noqa: E402
 import datasheet_table as table  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests"))
+from test_datasheet_data import check, fails  # noqa: E402
+
 CORE = "* taush_core, extracted by the project\n.subckt taush_core A B\n.ends\n"
-
-
-def check(name, condition):
-    print(("pass " if condition else "FAIL ") + name)
-    return condition
-
-
-def fails(name, function):
-    try:
-        function()
-    except data.DataError:
-        return check(name + " fails", True)
-    return check(name + " fails", False)
 
 
 def run_folder(root, bench, corner, log, cells=CORE):
