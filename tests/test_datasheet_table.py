@@ -5,7 +5,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
-import datasheet_data as data  # noqa: E402
 import datasheet_table as table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
