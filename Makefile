@@ -72,13 +72,15 @@ HOLD_VREF := 0.15,0.275,0.4
 POWER_CORNERS := typical,slow_cold,fast_hot
 POWER_TEMPS := -40,27,105
 
+CURVE_JOBS ?= 2
+
 curves: extraction
 	mkdir -p $(CURVES)
 	git describe --always --dirty > $(CURVES)/commit
 	status=0; \
 	signoff sim $(CONFIG) hold --corner typical,slow_cold,fast_hot,slow_hot --at vsense=$(HOLD_VSENSE) \
-	  --at vref=$(HOLD_VREF) -j 2 --out $(CURVES)/hold > $(CURVES)/hold.log 2>&1 || status=1; \
-	signoff sim $(CONFIG) power --corner $(POWER_CORNERS) --at temp=$(POWER_TEMPS) -j 2 --out $(CURVES)/power \
+	  --at vref=$(HOLD_VREF) -j $(CURVE_JOBS) --out $(CURVES)/hold > $(CURVES)/hold.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) power --corner $(POWER_CORNERS) --at temp=$(POWER_TEMPS) -j $(CURVE_JOBS) --out $(CURVES)/power \
 	  > $(CURVES)/power.log 2>&1 || status=1; \
 	grep -hv "^hold \|^power " $(CURVES)/hold.log $(CURVES)/power.log; exit $$status
 
