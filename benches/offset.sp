@@ -5,10 +5,6 @@ TAUSH trip midpoint by clocked bisection, one mismatch sample a run
 .include host_load.spice
 .include inputs.spice
 
-* The trip search reads only whether OUT has flipped, so reltol=3e-4 serves in place of the configuration's
-* 1e-4. It gave the same midpoints as 1e-4 in 18 runs of 18 for about a quarter less CPU time.
-.options reltol=3e-4
-
 .control
 set num_threads=1
 save v(out)

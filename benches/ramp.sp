@@ -21,10 +21,6 @@ rref ref_src vref 10k
 .param noise_rms=600u
 vnoise noisy sense_src dc 0 trrandom(2 1u 0.25u {noise_rms} 0)
 
-* Only the count of OUT edges is read, so reltol=3e-4 serves in place of the configuration's 1e-4, for about
-* a fifth less CPU time.
-.options reltol=3e-4
-
 .control
 set num_threads=1
 save v(out) v(noisy) v(sense_src)

@@ -14,10 +14,6 @@ edrain copy_drain 0 xdut.xcore.xbuf_sp 0 1
 vcopy copy_source copy_source_sense 0
 xtail_copy copy_drain copy_gate copy_source_sense vdd sg13_lv_pmos w=1.2u l=0.3u ng=1
 
-* Only settled currents and captured levels are read, so reltol=3e-4 serves in place of the configuration's
-* 1e-4, for about a fifth less CPU time.
-.options reltol=3e-4
-
 .control
 set num_threads=1
 save i(vcopy) v(xdut.xcore.xbuf_bias) v(out)

@@ -241,15 +241,15 @@ Sign-off run over its CPU budget again
    * The upper search now starts from 0 to 25 mV and the lower from -25 mV to 0, one sample less each at
      the same resolution (17 to 22 samples a search in that run). The stand-ins with both trip points on one
      side of zero still pass.
-   * The offset, ramp and start-up decks set reltol=3e-4, since they read only flips, edge counts, settled
-     currents and captured levels. 18 offset runs at typical, slow_cold and fast_hot gave the same midpoints
-     as that CI run in 18 of 18 for 27 % less CPU time, and the start-up bench at slow_cold gave the same
-     figures for 23 % less. The hysteresis, delay, hold and model benches keep 1e-4.
-   * The CI run of commit 8bf88fe then lost 4 of its 188 runs at reltol=3e-4 (offset samples 8 and 21 at
-     slow_cold and 23 at fast_hot, all at VREF 0.40 V, and the start-up run at typical) to a time step that
-     collapsed to 1e-20 s at the input inverter of the bench's clock buffer. The clock source now ramps over
-     2 ns into that buffer in place of 1 ns. The four decks of that run passed by hand with the 2 ns ramp at
-     reltol=3e-4, and the offset midpoints stayed the same but for fast_hot sample 23, which moved by
-     0.05 mV. reltol=2e-4 with the 1 ns ramp also passed the three offset decks, for less of a saving.
+   * reltol=3e-4 in the offset, ramp and start-up decks, which read only flips, edge counts, settled
+     currents and captured levels, was tried and dropped. 18 offset runs at typical, slow_cold and fast_hot
+     gave the same midpoints as that CI run for 27 % less CPU time, but the CI run of commit 8bf88fe lost 4
+     of its 188 runs at reltol=3e-4 (offset samples 8 and 21 at slow_cold and 23 at fast_hot, all at VREF
+     0.40 V, and the start-up run at typical) to a time step that collapsed to 1e-20 s at the input
+     inverter of the bench's clock buffer. With the clock source ramped over 2 ns in place of 1 ns, those
+     four decks passed by hand, but the next CI run, of commit b50564e, lost five other offset samples and
+     the start-up run at slow_cold the same way, and was stopped. Every bench keeps reltol=1e-4. The 2 ns
+     ramp stays, since the benches at 1e-4 (hysteresis, delay, function, hold, power, model and the block
+     benches) ran clean with it in that run.
    * The model bench runs its three trip searches side by side, and the core's own sign-off run goes beside
      the whole detector's on two slots.
