@@ -249,7 +249,6 @@ Sign-off run over its CPU budget again
      inverter of the bench's clock buffer. With the clock source ramped over 2 ns in place of 1 ns, those
      four decks passed by hand, but the next CI run, of commit b50564e, lost five other offset samples and
      the start-up run at slow_cold the same way, and was stopped. Every bench keeps reltol=1e-4. The 2 ns
-     ramp stays, since the benches at 1e-4 (hysteresis, delay, function, hold, power, model and the block
-     benches) ran clean with it in that run.
+     ramp stays. No bench at 1e-4 had shown the collapse in the part of that run that had finished.
    * The model bench runs its three trip searches side by side, and the core's own sign-off run goes beside
      the whole detector's on two slots.
