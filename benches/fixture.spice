@@ -8,8 +8,7 @@ vaux aux 0 dc {vdd} pwl(0 0 100n {vdd})
 * Sample k is taken on the falling edge of CLK at k us. EN is held low for the first 300 ns, as a host
 * would while the supply comes up, so the preset holds OUT low until the end of the first full track
 * phase. ven_src stays the source that the benches alter.
-* The source ramps over 2 ns into the kit buffer, which makes the edge at CLK.
-vclk_src clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vclk_src clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 xclkbuf clk clk_src aux 0 sg13g2_buf_1
 ven_src en_held 0 dc {vdd}
 ven_start en_src en_held pwl(0 {-vdd} 300n {-vdd} 301n 0)

@@ -24,7 +24,7 @@ let vr = @vref_src[dc]
 * EN is never held low and rises with aux through its buffer. CLK starts high, so the supply rises in a track
 * phase, and the samples stay on the falling edges at whole microseconds.
 alter @ven_start[pwl] = [ 0 0 1 0 ]
-alter @vclk_src[pulse] = [ $&vddv 0 1u 2n 2n 498n 1u ]
+alter @vclk_src[pulse] = [ $&vddv 0 1u 1n 1n 499n 1u ]
 
 * RUNS
 * 100 ns ramps in the band and 40 mV beyond each trip point, 10 ns steps beyond each trip point, and 100 us

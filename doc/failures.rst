@@ -248,7 +248,9 @@ Sign-off run over its CPU budget again
      0.40 V, and the start-up run at typical) to a time step that collapsed to 1e-20 s at the input
      inverter of the bench's clock buffer. With the clock source ramped over 2 ns in place of 1 ns, those
      four decks passed by hand, but the next CI run, of commit b50564e, lost five other offset samples and
-     the start-up run at slow_cold the same way, and was stopped. Every bench keeps reltol=1e-4. The 2 ns
-     ramp stays. No bench at 1e-4 had shown the collapse in the part of that run that had finished.
+     the start-up run at slow_cold the same way, and was stopped. Every bench went back to reltol=1e-4. The
+     CI run of commit 7601fec, at 1e-4 with the 2 ns ramp, then lost offset sample 22 at fast_hot at both
+     ends of the range the same way, and was stopped too. The clock source is back at 1 ns, and every deck
+     is again the one that ran clean in the CI run of 0c4f3fe.
    * The model bench runs its three trip searches side by side, and the core's own sign-off run goes beside
      the whole detector's on two slots.
