@@ -107,8 +107,8 @@ def plot_delay(curves, kind, label, source, output):
              ylabel="CLK falling to OUT (ns)")
     axes.grid(True, which="both", color="lightgray", linewidth=0.5)
     axes.legend(loc="upper right")
-    save(fig, output / "clock_to_output.png", "Clock to output against overdrive, the slower edge from inside the band, and from the far end",
-         f"Run: {label}. Transistors from the {kind} and the real-number model, model testbench.", source)
+    save(fig, output / "clock_to_output.png", "Clock to output against overdrive",
+         f"Run: {label}. Slower edge from the band, VREF 0.275 V. Transistors from the {kind}, and the model.", source)
 
 
 # HELD ERROR OVER THE INPUT RANGE
