@@ -200,4 +200,17 @@ findings below carry the identifiers A1 to A7 of that review. Each has its test 
        (169 s at typical without the noise). On a copy with the planted cross-coupled width fault, whose
        hysteresis is 0.1 mV, it still gave one toggle each way at typical. With 1.6 mV a cycle against
        0.6 mV rms the rows catch a missing hysteresis only by chance, so chatter is left to the model's long
-       noisy-ramp record.
+       noisy-ramp record. Its row, chatter, gave 50 toggles each way at typical on a patched copy of commit
+       9d229be with that fault, and the fault cross_coupled_width_chatter holds it in every CI run.
+   * - A7
+     - A slow input through a trip point with a sample a few tenths of a millivolt past it. The decision
+       circuit is near its fold, and OUT moved 297 to 498 ns after the sampling edge, where the host flip-flop
+       takes OUT 500 ns after it.
+     - minor
+     - None in the circuit, since such a sample lies well inside the band that the input noise sets. The
+       decision time is characterised from 0.1 to 50 mV of overdrive at every corner, the model follows it,
+       and the datasheet gives the overdrive under which OUT may still be moving at the capture edge.
+     - Model bench at every corner, which prints the transistors' and the model's clock to output at 0.3, 3
+       and 50 mV and writes both curves from 0.1 mV. In the CI run of @RUN@ the transistors took @T01@ ns
+       at 0.1 mV and @T03@ ns at 0.3 mV, and the model @M03@ ns at 0.3 mV. The fitted law reaches
+       500 ns under @WIN@ uV of overdrive.
