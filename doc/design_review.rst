@@ -170,8 +170,9 @@ findings below carry the identifiers A1 to A7 of that review. Each has its test 
        (slow_cold) on a 100 us ramp, where the comparator already decides correctly.
      - Start-up bench at every corner on the extracted core, row powerup, which counts wrong captures from
        2 us after ramps of 100 ns and 100 us with EN high and CLK high from time zero, in the band and 40 mV
-       beyond each trip point. On a copy of commit 196a043 with the reset taken out, the same bench also gave
-       none at typical and slow_cold, because the latches power up cleared in simulation. With 30 fF added
+       beyond each trip point. It gave none at every corner in the CI run of 8382fc3. On a copy of commit
+       196a043 with the reset taken out, the same bench also gave none at typical and slow_cold, because the
+       latches power up cleared in simulation. With 30 fF added
        in decks of our own, not kept, so that the release latch powers up set and the decision circuit
        high, the 100 ns runs at typical gave 3 wrong samples without the reset and none with it.
    * - A4
@@ -187,8 +188,9 @@ findings below carry the identifiers A1 to A7 of that review. Each has its test 
      - serious for verification
      - The cost of each run was cut, never its samples, corners, range ends or resolution.
      - The CPU and wall time of the whole CI run, in the closing note of each landing. The CI run of
-       commit c684ded, with the drawn core, its extraction and both configurations, took 24 minutes on 8
-       cores and 172 CPU-minutes.
+       commit 8382fc3, with the drawn core, its extraction, both configurations, the model bench, the
+       power-up runs and four planted faults, took 30.2 minutes on 8 cores and 204 CPU-minutes, just over
+       both aims (on the pending list).
    * - A6
      - The ramp moves 1.6 mV a cycle with no noise, so any hysteresis above about 2 mV toggles once each way.
      - minor
@@ -211,6 +213,6 @@ findings below carry the identifiers A1 to A7 of that review. Each has its test 
        decision time is characterised from 0.1 to 50 mV of overdrive at every corner, the model follows it,
        and the datasheet gives the overdrive under which OUT may still be moving at the capture edge.
      - Model bench at every corner, which prints the transistors' and the model's clock to output at 0.3, 3
-       and 50 mV and writes both curves from 0.1 mV. In the CI run of @RUN@ the transistors took @T01@ ns
-       at 0.1 mV and @T03@ ns at 0.3 mV, and the model @M03@ ns at 0.3 mV. The fitted law reaches
-       500 ns under @WIN@ uV of overdrive.
+       and 50 mV and writes both curves from 0.1 mV. In the CI run of 8382fc3 the transistors took 353 to
+       416 ns at 0.1 mV and 283 to 349 ns at 0.3 mV, and the model 276 to 314 ns at 0.3 mV, up to 11 % short
+       (slow_cold, falling edge). The fitted law reaches 500 ns under 15 to 44 uV of overdrive.

@@ -254,3 +254,7 @@ Sign-off run over its CPU budget again
      is again the one that ran clean in the CI run of 0c4f3fe.
    * The model bench runs its three trip searches side by side, and the core's own sign-off run goes beside
      the whole detector's on two slots.
+
+   With the narrower brackets and the parallel runs, the CI run of commit 8382fc3 took 204 CPU-minutes and
+   1813 s on 8 cores, the faults 273 s of it. That is still 4 CPU-minutes over the budget and 13 s over
+   the 30 minutes, and it stays on the pending list.

@@ -48,12 +48,12 @@ def figure_values(root, bench, names):
                                                 else data.numbers(folder / "command.log", name))
     if not found:
         raise data.DataError(f"{bench}: no run outside the mismatch samples")
-    return found, kind(folders, bench)
+    return found, kind(folders, bench, names)
 
 
-def kind(folders, bench):
-    if bench == "model":
-        return "transistors (extracted core) and model"
+def kind(folders, bench, names):
+    if bench == "model" and not all(name.endswith("_transistor_ns") for name in names):
+        return "model" if name_is_model(names) else "schematic"
     try:
         return data.one_kind(folders)
     except data.DataError:
@@ -62,6 +62,11 @@ def kind(folders, bench):
         if any(".subckt taush_core " in text for text in texts):
             raise
         return "schematic"
+
+
+def name_is_model(names):
+    """Figures of the model bench that the model gives; its kT/C comes from a .noise run of one capacitor."""
+    return not any(name == "ktc_uv" for name in names)
 
 
 def fmt(value, digits):
@@ -81,7 +86,7 @@ def table_row(parameter, conditions, values, unit, digits, source):
 
 
 def offset_row(root):
-    samples = data.offset_samples(root)
+    samples, source = data.offset_samples(root)
     bounds = []
     typical = []
     for (corner, vref), values in samples.items():
@@ -89,10 +94,9 @@ def offset_row(root):
         bounds += [mean - 3 * sigma, mean + 3 * sigma]
         if corner == "typical":
             typical.append(mean)
-    folders = [folder for corner, _, sample, folder in data.runs(root, "offset") if sample is not None]
     return ["Trip-midpoint offset, mean less and plus 3 sigma", "30 mismatch samples, typical, slow_cold and fast_hot, "
             "VREF 0.15 and 0.40 V", fmt(min(bounds), 1), f"{fmt(min(typical), 1)} to {fmt(max(typical), 1)} (mean)",
-            fmt(max(bounds), 1), "mV", data.one_kind(folders)]
+            fmt(max(bounds), 1), "mV", source]
 
 
 def render(rows, label):
