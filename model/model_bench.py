@@ -234,7 +234,9 @@ def run(command, log, cwd):
 def checked(text, deck):
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "measure failed" in lowered or "failed to" in lowered:
+        # A transient that stops on its time step leaves the search reading a stopped run, so it fails here.
+        if (lowered.startswith("error") or "measure failed" in lowered or "failed to" in lowered
+                or "timestep too small" in lowered or "aborted" in lowered):
             raise BenchError("ngspice in %s: %s" % (deck, line.strip()))
     return text
 

@@ -76,6 +76,11 @@ def main():
     results.append(check("a missing figure fails", fails(model_bench.echoed, "b = 1\n", "a")))
     results.append(check("a figure that is no number fails", fails(model_bench.echoed, "a = failed\n", "a")))
 
+    results.append(check("a transient stopped on its time step fails", fails(
+        model_bench.checked, "doAnalyses: TRAN:  Timestep too small; time = 1.6e-05\n", "trip_0.sp")))
+    results.append(check("the stops of a trip search pass", model_bench.checked(
+        "simulation interrupted\nsearch_faults = 0\n", "trip_0.sp").endswith("= 0\n")))
+
     # PEDESTAL AND DROOP
     sense, ref, droop_sense, droop_ref = model_bench.hold_parameters(model_bench.held_rows(HELD))
     results.append(check("pedestals keep their size and sign", abs(sense + 6e-3) < 1e-9 and abs(ref + 2e-3) < 1e-9))
