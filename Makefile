@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 
 CORE := signoff/taush_core.toml
 
-.PHONY: all test signoff sim lock layout extraction layout-png crossings curves plots clean
+.PHONY: all test signoff sim lock layout block extraction layout-png crossings curves plots clean
 
 all: test signoff
 
@@ -31,11 +31,18 @@ lock:
 	signoff lock
 
 # The drawn core, build/layout/taush_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/taush_core.tcl \
-	  > build/layout/magic.log 2>&1 || { tail -40 build/layout/magic.log; exit 1; }
+	CELL=taush_core $(MAGIC) layout/cell.tcl > build/layout/magic.log 2>&1 || { tail -40 build/layout/magic.log; exit 1; }
 	grep -A3 "DRC CIF" build/layout/magic.log | tail -n +2
+
+# One block alone while it is drawn, for example: make block CELL=taush_bias
+block:
+	mkdir -p build/layout
+	CELL=$(CELL) $(MAGIC) layout/cell.tcl > build/layout/$(CELL).log 2>&1 || { tail -40 build/layout/$(CELL).log; exit 1; }
+	grep -A3 "DRC CIF" build/layout/$(CELL).log | tail -n +2
 
 # Magic's extraction of the core with its parallel fingers merged, which both configurations simulate.
 # signoff extract reads a copy of the core's configuration without the extracted key, which names this output.
