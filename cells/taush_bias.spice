@@ -12,6 +12,14 @@ XMP lp_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA
 XMN ln_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA
 XMC casc_drain IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; 2 units for 0.1 uA into the cascode replica
 
+* OFF DUMMIES
+* The mirror is drawn as one row of fingers in which every drain contact serves the two fingers beside it.
+* Where a drain would otherwise serve one finger, an off finger with its gate at VDD fills the place.
+XDUMMY_IBIAS IBIAS VDD VDD VDD sg13_lv_pmos w=0.25u l=1u ng=1 ; beside the fifth diode unit
+XDUMMY_VDD VDD VDD VDD VDD sg13_lv_pmos w=0.25u l=1u ng=1 ; its mirror image across the diode
+XDUMMY_LN ln_drain VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; one beside each XMN unit
+XDUMMY_CASC casc_drain VDD VDD VDD sg13_lv_pmos w=0.5u l=1u ng=2 ; one beside each XMC unit
+
 * ENABLE SWITCHES
 * The switches sit on the drain side so the shared gate line is never pulled to a rail.
 XINV enable_bar EN VDD VSS sg13g2_inv_1
