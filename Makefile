@@ -4,6 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 
 CORE := signoff/taush_core.toml
+MACRO := signoff/taush_macro.toml
 
 .PHONY: all test signoff sim lock layout block extraction layout-png crossings curves plots clean
 
@@ -16,12 +17,17 @@ test:
 	$(PYTHON) tests/run_tests.py
 	$(PYTHON) tests/test_datasheet_data.py
 	$(PYTHON) tests/test_datasheet_table.py
+	$(PYTHON) tests/test_symbol.py
 
-# The whole sign-off run: the drawn core on its own and every bench at every corner on its extraction. The
-# core's short run goes beside the long one on two slots, and its log is printed once both are done.
+# The whole sign-off run: the drawn core and the drawn macro on their own, and every bench at every corner on the
+# macro's extraction. The two short runs go beside the long one, and their logs are printed once all are done.
 signoff: extraction
-	status=0; signoff run $(CORE) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) || status=$$?; wait $$core || status=$$?; cat build/signoff_core.log; exit $$status
+	status=0; \
+	signoff run $(CORE) -j 2 > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(MACRO) -j 2 > build/signoff_macro.log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; wait $$macro || status=$$?; \
+	cat build/signoff_core.log build/signoff_macro.log; exit $$status
 
 # One bench at one corner while designing, for example: make sim BENCH=hysteresis CORNER=slow_cold
 sim:
@@ -33,28 +39,38 @@ lock:
 # The drawn core, build/layout/taush_core.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The drawn core, build/layout/taush_core.gds, and the whole macro, build/layout/taush.gds with its LEF
 layout:
 	mkdir -p build/layout
-	CELL=taush_core $(MAGIC) layout/cell.tcl > build/layout/magic.log 2>&1 || { tail -40 build/layout/magic.log; exit 1; }
-	grep -A3 "DRC CIF" build/layout/magic.log | tail -n +2
+	for cell in taush_core taush; do \
+	  CELL=$$cell $(MAGIC) layout/cell.tcl > build/layout/$$cell.log 2>&1 || { tail -40 build/layout/$$cell.log; exit 1; }; \
+	  ! grep -B2 -A2 "^Error" build/layout/$$cell.log || exit 1; \
+	  echo "$$cell: $$(grep -A1 "DRC CIF" build/layout/$$cell.log | tail -1)"; \
+	done
 
 # One block alone while it is drawn, for example: make block CELL=taush_bias
 block:
 	mkdir -p build/layout
 	CELL=$(CELL) $(MAGIC) layout/cell.tcl > build/layout/$(CELL).log 2>&1 || { tail -40 build/layout/$(CELL).log; exit 1; }
+	! grep -B2 -A2 "^Error" build/layout/$(CELL).log
 	grep -A3 "DRC CIF" build/layout/$(CELL).log | tail -n +2
 
-# Magic's extraction of the core with its parallel fingers merged, which both configurations simulate.
-# signoff extract reads a copy of the core's configuration without the extracted key, which names this output.
+# Magic's extractions of the core and of the macro with their parallel fingers merged into multi-finger devices
+# (build/extracted/CELL.merged.spice), which the configurations simulate. signoff extract reads a copy of each
+# configuration without the extracted key, which names this output.
 extraction: layout
 	mkdir -p build
-	grep -v '^extracted' $(CORE) > build/magic_extraction.toml
-	signoff extract build/magic_extraction.toml taush_core
+	grep -v '^extracted' $(CORE) > build/core_extraction.toml
+	signoff extract build/core_extraction.toml taush_core
 	$(PYTHON) layout/merge_parallel.py build/extracted/taush_core.spice build/extracted/taush_core.merged.spice
+	grep -v '^extracted' $(MACRO) > build/macro_extraction.toml
+	signoff extract build/macro_extraction.toml taush
+	$(PYTHON) layout/merge_parallel.py build/extracted/taush.spice build/extracted/taush.merged.spice
 
-# Picture of the drawn core for the documents; PYTHON_EXE must have the klayout module
+# Pictures of the drawn core and macro for the documents; PYTHON_EXE must have the klayout module
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush_core.gds doc/plots/taush_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/taush.gds doc/plots/taush_layout.png
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; logs in build/crossings
 CROSSINGS := ff_1v08_105c ff_1v32_m40c ss_1v32_m40c ss_1v08_m40c_bcs ff_1v32_105c_wcs

@@ -503,3 +503,6 @@ portlabel DECIDEB m3 0 [expr {$y_preamp + $pre(y_decideb)}]
 portlabel LP m4 $pre(x_lp) [expr {$y_preamp + $pre(y_lp) + 1.0}]
 portlabel LN m4 $pre(x_ln) [expr {$y_preamp + $pre(y_ln) + 1.0}]
 portlabel CASC m3 0 [expr {$y_preamp + $pre(y_casc)}]
+
+select top cell
+set bbox(taush_core) [box values]

@@ -269,6 +269,7 @@ def trip_deck(level, header, netlist, with_delays):
         "let k = 1",
         "stop when time > 450n",
         "tran 1n 100u 0 10n",
+        ".include %s/benches/trip_bracket.ctl" % ROOT,
         ".include %s/benches/trip_search.ctl" % ROOT,
         "let search_end = k",
         'echo "upper_mv = $&upper_mv"',
@@ -315,7 +316,7 @@ def hold_capacitor(netlist):
     """Width and length of the MIM capacitor on the sense hold node of the core."""
     with open(netlist) as handle:
         text = handle.read()
-    found = re.findall(r"^X\S*\s+hs\s+VSS\s+cap_cmim\s+l=(\S+)\s+w=(\S+)", text, re.M | re.I)
+    found = re.findall(r"^X\S*\s+(?:xcore_)?hs\s+VSS\s+cap_cmim\s+l=(\S+)\s+w=(\S+)", text, re.M | re.I)
     if len(found) != 1:
         raise BenchError("found %d hold capacitors on hs in %s" % (len(found), netlist))
     length, width = found[0]

@@ -86,6 +86,17 @@ def main():
     results.append(check("pedestals keep their size and sign", abs(sense + 6e-3) < 1e-9 and abs(ref + 2e-3) < 1e-9))
     results.append(check("droops keep their size and sign", abs(droop_sense - 100) < 1e-3 and abs(droop_ref + 20) < 1e-3))
     results.append(check("a failed held measure fails", fails(model_bench.held_rows, HELD.replace("0.273 ", "-1 ", 1))))
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "taush.spice"
+        netlist.write_text("X174 xcore_hr VSS cap_cmim l=18.25u w=18.25u\nX226 xcore_hs VSS cap_cmim l=18u w=18.5u\n")
+        results.append(check("the macro's sense hold capacitor is read, width then length",
+                             model_bench.hold_capacitor(str(netlist)) == ("18.5u", "18u")))
+        netlist.write_text("X1 hs VSS cap_cmim l=18.25u w=18.25u\n")
+        results.append(check("the core's sense hold capacitor is read", model_bench.hold_capacitor(str(netlist)) == ("18.25u", "18.25u")))
+        netlist.write_text("X174 xcore_hr VSS cap_cmim l=18.25u w=18.25u\n")
+        results.append(check("a netlist without the sense hold capacitor fails", fails(model_bench.hold_capacitor, str(netlist))))
+        netlist.write_text("X1 xcore_hs VSS cap_cmim l=18u w=18u\nX2 xcore_hs VSS cap_cmim l=1u w=1u\n")
+        results.append(check("two capacitors on the sense hold node fail", fails(model_bench.hold_capacitor, str(netlist))))
     results.append(check("a garbled held row fails", fails(model_bench.held_rows, HELD.replace("0.273 ", "x ", 1))))
     results.append(check("too few held rows fail", fails(model_bench.held_rows, "\n".join(HELD.splitlines()[:3]))))
 
