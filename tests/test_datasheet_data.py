@@ -10,7 +10,9 @@ import datasheet_data as data  # noqa: E402
 from datasheet_data import CORNERS, DataError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-EXTRACTED = "* The cells of bench x\n* taush_core, extracted by the project\n.subckt taush_core A B\n.ends taush_core\n"
+MACRO = ("* The cells of bench x\n* taush, extracted by the project\n* taush\n.subckt sg13g2_inv_1 Y A VDD VSS\n"
+         ".ends sg13g2_inv_1\n.subckt taush VSENSE VREF CLK EN IBIAS OUT VDD VSS\n.ends taush\n")
+CORE = "* The cells of bench x\n* taush_core, extracted by the project\n.subckt taush_core A B\n.ends taush_core\n"
 SCHEMATIC = "* The cells of bench x\n* taush_core\n.subckt taush_core A B\n.ends taush_core\n"
 
 
@@ -27,7 +29,7 @@ def fails(name, action):
     return check(f"{name} fails", False)
 
 
-def write_run(root, bench, folder, log, cells=EXTRACTED):
+def write_run(root, bench, folder, log, cells=MACRO):
     path = Path(root) / "spec" / bench / folder
     path.mkdir(parents=True, exist_ok=True)
     (path / "run.log").write_text("Circuit: * run\nheld3               =  -2.500545e-01\n" + log + "Total analysis time (seconds) = 11.2\n")
@@ -35,10 +37,44 @@ def write_run(root, bench, folder, log, cells=EXTRACTED):
     return path
 
 
+# NETLIST KINDS
+# The schematics follow the extractions in cells.spice, so each deck puts a schematic after a header of another cell.
+
+NETLISTS = {
+    "macro": MACRO,
+    "macro around its own core": ("* taush, extracted by the project\n* taush\n.subckt taush_core A B\n.ends taush_core\n"
+                                  ".subckt taush VSENSE VREF\n.ends taush\n"),
+    "core with the schematic macro": CORE + ".subckt taush VSENSE VREF\nxcore A B taush_core\n.ends taush\n",
+    "schematic": SCHEMATIC + ".subckt taush VSENSE VREF\nxcore A B taush_core\n.ends taush\n",
+    "schematic macro after an extracted block": ("* taush_clockgen, extracted by the project\n.subckt taush_clockgen CLK\n"
+                                                 ".ends taush_clockgen\n.subckt taush VSENSE VREF\n.ends taush\n"),
+    "macro by Magic": "* taush, extracted by Magic\n.subckt taush VSENSE VREF\n.ends taush\n",
+    "block only": "* taush_clockgen\n.subckt taush_clockgen CLK\n.ends taush_clockgen\n",
+}
+
+
+def test_netlist_kind():
+    results = []
+    expected = {"macro": "extracted macro", "macro around its own core": "extracted macro",
+                "core with the schematic macro": "extracted core", "schematic": "schematic",
+                "schematic macro after an extracted block": "schematic"}
+    with tempfile.TemporaryDirectory() as root:
+        for name, cells in NETLISTS.items():
+            folder = Path(root) / name.replace(" ", "_")
+            folder.mkdir()
+            (folder / "cells.spice").write_text(cells)
+            if name in expected:
+                results.append(check(f"{name} reads as {expected[name]}", data.netlist_kind(folder) == expected[name]))
+            else:
+                results.append(fails(name, lambda: data.netlist_kind(folder)))
+        results.append(fails("a folder without cells.spice", lambda: data.netlist_kind(Path(root))))
+    return results
+
+
 # HYSTERESIS RUNS
 # The trip points grow with temperature and differ between the VREF ends, so a swapped key shows.
 
-def hysteresis_run(root, skip=None):
+def hysteresis_run(root, skip=None, cells=MACRO):
     for corner, (_, _, temp) in CORNERS.items():
         for vref in data.VREF_ENDS:
             if (corner, vref) == skip:
@@ -46,7 +82,7 @@ def hysteresis_run(root, skip=None):
             upper = 9 + temp / 100 + vref
             lower = -8 - temp / 100
             write_run(root, "hysteresis", f"{corner}_vref_{vref:g}",
-                      f"upper_mv = {upper:g}\nlower_mv = {lower:g}\nhysteresis_mv = {upper - lower:g}\n")
+                      f"upper_mv = {upper:g}\nlower_mv = {lower:g}\nhysteresis_mv = {upper - lower:g}\n", cells)
 
 
 def test_hysteresis():
@@ -57,7 +93,7 @@ def test_hysteresis():
         point = table[("slow_cold", 0.4)]
         results.append(check("trip points at slow_cold VREF 0.40 V", abs(point["upper_mv"] - 9.0) < 1e-6
                              and abs(point["lower_mv"] + 7.6) < 1e-6 and abs(point["hysteresis_mv"] - 16.6) < 1e-6))
-        results.append(check("eight points, from the extracted core", len(table) == 8 and kind == "extracted core"))
+        results.append(check("eight points, from the extracted macro", len(table) == 8 and kind == "extracted macro"))
 
         log = Path(root) / "spec" / "hysteresis" / "fast_hot_vref_0.15" / "run.log"
         good = log.read_text()
@@ -72,9 +108,14 @@ def test_hysteresis():
         log.write_text(good)
         (log.parent / "cells.spice").write_text(SCHEMATIC)
         results.append(fails("runs on the extraction and the schematic mixed", lambda: data.hysteresis(root)))
+        (log.parent / "cells.spice").write_text(CORE)
+        results.append(fails("runs on the extracted macro and the extracted core mixed", lambda: data.hysteresis(root)))
         (log.parent / "cells.spice").unlink()
         results.append(fails("a run without cells.spice", lambda: data.hysteresis(root)))
 
+    with tempfile.TemporaryDirectory() as root:
+        hysteresis_run(root, cells=CORE)
+        results.append(check("an older run on the extracted core", data.hysteresis(root)[1] == "extracted core"))
     with tempfile.TemporaryDirectory() as root:
         hysteresis_run(root, skip=("slow_hot", 0.15))
         results.append(fails("no run at slow_hot VREF 0.15 V", lambda: data.hysteresis(root)))
@@ -112,7 +153,8 @@ def test_hold():
                              and abs(points[0][1] + 0.5125) < 1e-9 and abs(points[1][1] + 0.2562) < 1e-9
                              and points[2][1] == 0))
         results.append(check("slow_cold VREF 0.15 V at VSENSE 0.40 V", abs(curves["slow_cold"][0.15][2][1] - 0.15) < 1e-9))
-        results.append(check("every corner, from the extracted core", set(curves) == set(CORNERS) and kind == "extracted core"))
+        results.append(check("every corner, from the extracted macro",
+                             set(curves) == set(CORNERS) and kind == "extracted macro"))
 
         write_run(root, "hold", "typical_vref_0.15_vsense_0.4", "error_mv = nan\nerror_mv = 0.3175\n")
         results.append(fails("error_mv = nan", lambda: data.hold_errors(root)))
@@ -124,13 +166,16 @@ def test_hold():
 
 # OFFSET RUNS
 
-def offset_run(root, values, bounds=None, skip_sample=None):
+def offset_run(root, values, bounds=None, skip_sample=None, hysteresis=None):
     lines = ["row,where,value,unit,netlist", "hysteresis,typical vref=0.15,18.3594,mV,schematic"]
     for corner in data.MISMATCH_CORNERS:
         for vref in data.VREF_ENDS:
             for index, value in enumerate(values, start=1):
+                log = f"midpoint_mv = {value:g}\n"
+                if hysteresis:
+                    log += f"hysteresis_mv = {hysteresis[(corner, vref)][index - 1]:g}\n"
                 if index != skip_sample:
-                    write_run(root, "offset", f"{corner}_vref_{vref:g}_sample_{index}", f"midpoint_mv = {value:g}\n")
+                    write_run(root, "offset", f"{corner}_vref_{vref:g}_sample_{index}", log)
             mean, sigma = statistics.mean(values), statistics.stdev(values)
             low, high = bounds or (mean - 3*sigma, mean + 3*sigma)
             for bound in (low, high):
@@ -145,7 +190,7 @@ def test_offset():
         offset_run(root, values)
         table, kind = data.offset_samples(root)
         results.append(check("three samples in order at each of six groups", len(table) == 6
-                             and table[("fast_hot", 0.4)] == values and kind == "extracted core"))
+                             and table[("fast_hot", 0.4)] == values and kind == "extracted macro"))
         bounds = data.offset_bounds(root)
         low, high = bounds[("typical", 0.15)][1:]
         results.append(check("3 sigma bounds read from values.csv", abs(low + 3.98861) < 1e-4 and abs(high - 3.33757) < 1e-4))
@@ -162,6 +207,51 @@ def test_offset():
         offset_run(root, values)
         (Path(root) / "spec" / "values.csv").write_text("row;where;value\n")
         results.append(fails("a garbled values.csv", lambda: data.offset_samples(root)))
+    return results
+
+
+# HYSTERESIS UNDER MISMATCH
+# Each corner has its own level, the least sample is the second at VREF 0.15 V and the last at 0.40 V.
+
+LEVELS = {"typical": 18.0, "slow_cold": 15.0, "fast_hot": 21.0}
+MISMATCH_HYSTERESIS = {(corner, vref): [level + step for step in ((0.4, -1.3, 2.2) if vref == 0.15 else (3.1, 1.2, -0.7))]
+                       for corner, level in LEVELS.items() for vref in data.VREF_ENDS}
+MISMATCH_SPANS = {(corner, vref): (level - 1.3, level + 2.2) if vref == 0.15 else (level - 0.7, level + 3.1)
+                  for corner, level in LEVELS.items() for vref in data.VREF_ENDS}
+MIDPOINTS = [-0.878906, -1.17188, 1.07422]
+
+
+def test_offset_hysteresis():
+    results = []
+    with tempfile.TemporaryDirectory() as root:
+        offset_run(root, MIDPOINTS, hysteresis=MISMATCH_HYSTERESIS)
+        spans, kind = data.offset_hysteresis(root)
+        results.append(check("least and largest at each corner and VREF end, in either order",
+                             set(spans) == set(MISMATCH_SPANS) and kind == "extracted macro"
+                             and all(abs(spans[key][0] - least) < 1e-9 and abs(spans[key][1] - largest) < 1e-9
+                                     for key, (least, largest) in MISMATCH_SPANS.items())))
+        results.append(check("slow_cold VREF 0.40 V from 14.3 to 18.1 mV",
+                             [round(value, 6) for value in spans[("slow_cold", 0.4)]] == [14.3, 18.1]))
+        results.append(check("the midpoints read beside them", data.offset_samples(root)[0][("typical", 0.15)] == MIDPOINTS))
+
+        log = Path(root) / "spec" / "offset" / "fast_hot_vref_0.15_sample_3" / "run.log"
+        good = log.read_text()
+        broken = {"hysteresis_mv = failed": "hysteresis_mv = failed", "a garbled hysteresis_mv": "hysteresis_mv = 2.3.2",
+                  "hysteresis_mv = nan": "hysteresis_mv = nan", "a sample without hysteresis_mv": ""}
+        for name, bad in broken.items():
+            log.write_text(good.replace("hysteresis_mv = 23.2", bad))
+            results.append(fails(name, lambda: data.offset_hysteresis(root)))
+        log.write_text(good)
+        (log.parent / "cells.spice").write_text(CORE)
+        results.append(fails("samples on the extracted macro and the extracted core mixed",
+                             lambda: data.offset_hysteresis(root)))
+    for sample in (2, 3):
+        with tempfile.TemporaryDirectory() as root:
+            offset_run(root, MIDPOINTS, skip_sample=sample, hysteresis=MISMATCH_HYSTERESIS)
+            results.append(fails(f"sample {sample} of 3 missing", lambda: data.offset_hysteresis(root)))
+    with tempfile.TemporaryDirectory() as root:
+        offset_run(root, MIDPOINTS)
+        results.append(fails("an offset run that printed no hysteresis", lambda: data.offset_hysteresis(root)))
     return results
 
 
@@ -234,7 +324,8 @@ def test_run_point():
 
 def main():
     results = []
-    for test in (test_run_point, test_hysteresis, test_hold, test_offset, test_power, test_delay_curve):
+    for test in (test_run_point, test_netlist_kind, test_hysteresis, test_hold, test_offset, test_offset_hysteresis, test_power,
+                 test_delay_curve):
         results += test()
     results.append(check("the readers load without matplotlib", "matplotlib" not in sys.modules))
     failed = results.count(False)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -8,16 +9,80 @@ sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import datasheet_table as table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests"))
-from test_datasheet_data import check, fails  # noqa: E402
+from test_datasheet_data import MIDPOINTS, MISMATCH_HYSTERESIS, check, fails, offset_run  # noqa: E402
 
+SCRIPT = ROOT / "doc" / "plots" / "datasheet_table.py"
+MACRO = "* taush, extracted by the project\n* taush\n.subckt taush VSENSE VREF\n.ends taush\n"
 CORE = "* taush_core, extracted by the project\n.subckt taush_core A B\n.ends\n"
 
 
-def run_folder(root, bench, corner, log, cells=CORE):
+def run_folder(root, bench, corner, log, cells=MACRO):
     folder = Path(root) / "spec" / bench / corner
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(log)
     (folder / "cells.spice").write_text(cells)
+
+
+# HYSTERESIS UNDER MISMATCH
+
+def test_mismatch_hysteresis():
+    results = []
+    with tempfile.TemporaryDirectory() as root:
+        offset_run(root, MIDPOINTS, hysteresis=MISMATCH_HYSTERESIS)
+        row, corners = table.mismatch_hysteresis(root)
+        results.append(check("least over the corners, the typical range and largest",
+                             row[2:] == ["13.7", "16.7 to 21.1", "24.1", "mV", "extracted macro"]))
+        results.append(check("least and largest at each corner, VREF 0.15 V first",
+                             corners == [["typical", "16.7", "20.2", "17.3", "21.1"],
+                                         ["slow_cold", "13.7", "17.2", "14.3", "18.1"],
+                                         ["fast_hot", "19.7", "23.2", "20.3", "24.1"]]))
+        text = table.render([row], corners, "test run")
+        results.append(check("the corner table follows the main table",
+                             text.index("Hysteresis under mismatch, least") < text.index(".. list-table:: Hysteresis under")
+                             and "     - Largest, VREF 0.40 V\n   * - typical\n     - 16.7\n" in text))
+    return results
+
+
+# WHOLE TABLE
+# Every row's bench prints each of its figures once at typical, and the offset bench runs its samples.
+
+BLOCK = "* taush_clockgen\n.subckt taush_clockgen CLK\n.ends taush_clockgen\n"
+
+
+def whole_run(root, hysteresis=MISMATCH_HYSTERESIS):
+    logs = {}
+    for _, _, bench, names, _, _ in table.ROWS:
+        logs[bench] = logs.get(bench, "") + "".join(f"{name} = 1.5\n" for name in names)
+    for bench, log in logs.items():
+        run_folder(root, bench, "typical", log, cells=BLOCK if bench in ("clockgen", "noise") else MACRO)
+    offset_run(root, MIDPOINTS, hysteresis=hysteresis)
+
+
+def test_whole_table():
+    results = []
+    with tempfile.TemporaryDirectory() as root:
+        whole_run(root)
+        out = Path(root) / "figures.rst"
+        done = subprocess.run([sys.executable, SCRIPT, "--run", root, "--label", "test run", "--out", out],
+                              capture_output=True, text=True)
+        lines = out.read_text().splitlines() if out.is_file() else []
+        parameters = [line[7:] for line in lines if line.startswith("   * - ")]
+        results.append(check("the table is written", done.returncode == 0 and len(parameters) == len(table.ROWS) + 3 + 4))
+        offset = parameters.index("Trip-midpoint offset, mean less and plus 3 sigma") if parameters[:1] else -1
+        results.append(check("the mismatch hysteresis right after the offset",
+                             parameters[offset + 1:offset + 2] == ["Hysteresis under mismatch, least and largest"]))
+        results.append(check("a corner table at the end", parameters[-4:] == ["Corner", "typical", "slow_cold", "fast_hot"]))
+
+    with tempfile.TemporaryDirectory() as root:
+        broken = dict(MISMATCH_HYSTERESIS)
+        broken[("slow_cold", 0.4)] = [15.0, float("nan"), 16.0]
+        whole_run(root, broken)
+        out = Path(root) / "figures.rst"
+        done = subprocess.run([sys.executable, SCRIPT, "--run", root, "--label", "test run", "--out", out],
+                              capture_output=True, text=True)
+        results.append(check("a hysteresis of nan stops the table", done.returncode == 1 and not out.exists()
+                             and "hysteresis_mv = nan" in done.stderr))
+    return results
 
 
 def main():
@@ -29,7 +94,7 @@ def main():
         values, source = table.figure_values(root, "delay", ["clock_to_out_ns"])
         row = table.table_row("Clock to output", "5 mV", values, "ns", 1, source)
         results.append(check("least, typical range and largest over the corners",
-                             row[2:] == ["80.5", "80.5 to 92.2", "125.4", "ns", "extracted core"]))
+                             row[2:] == ["80.5", "80.5 to 92.2", "125.4", "ns", "extracted macro"]))
         reversed_values = {corner: list(reversed(found)) for corner, found in reversed(list(values.items()))}
         results.append(check("the same in the other order", table.table_row("Clock to output", "5 mV", reversed_values,
                                                                             "ns", 1, source) == row))
@@ -40,10 +105,20 @@ def main():
         results.append(check("a block bench without the core is a schematic",
                              table.figure_values(root, "clockgen", ["nonoverlap_ph1_ph2_ns"])[1] == "schematic"))
         run_folder(root, "ramp", "typical", "rising_toggles = 1\n", cells=".subckt taush_core A B\n.ends\n")
-        run_folder(root, "ramp", "fast_hot", "rising_toggles = 1\n")
+        run_folder(root, "ramp", "fast_hot", "rising_toggles = 1\n", cells=CORE)
         results.append(fails("runs that mix the schematic and the extracted core",
                              lambda: table.figure_values(root, "ramp", ["rising_toggles"])))
-        results.append(fails("a bench that did not run", lambda: table.figure_values(root, "startup", ["current_ratio"])))
+        run_folder(root, "function", "typical", "rising_toggles = 1\n", cells=CORE)
+        run_folder(root, "function", "fast_hot", "rising_toggles = 1\n")
+        results.append(fails("runs that mix the extracted core and the extracted macro",
+                             lambda: table.figure_values(root, "function", ["rising_toggles"])))
+        run_folder(root, "startup", "typical", "current_ratio = 1.02\n", cells=CORE)
+        results.append(check("an older run on the extracted core",
+                             table.figure_values(root, "startup", ["current_ratio"])[1] == "extracted core"))
+        results.append(fails("a bench that did not run", lambda: table.figure_values(root, "por", ["enable_ns"])))
+
+    results += test_mismatch_hysteresis()
+    results += test_whole_table()
     print(f"datasheet table tests: {sum(results)} of {len(results)} passed")
     sys.exit(0 if all(results) else 1)
 

@@ -16,7 +16,9 @@ MISMATCH_CORNERS = ("typical", "slow_cold", "fast_hot")
 VREF_ENDS = (0.15, 0.4)
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-EXTRACTED = "* taush_core, extracted by the project"
+EXTRACTION_HEADER = re.compile(r"^\* (\S+), extracted by (.+?)\s*$")
+SUBCIRCUIT = re.compile(r"^\.subckt (\S+)\s")
+DETECTOR_KINDS = {"taush": "extracted macro", "taush_core": "extracted core"}  # Macro checked first
 DELAY_HEADER = ["overdrive_mv", "edge", "start", "transistor_ns", "model_ns"]
 DELAY_CASES = [(edge, start) for edge in ("rising", "falling") for start in ("band", "far")]
 BAND_CASES = [("rising", "band"), ("falling", "band")]
@@ -107,21 +109,43 @@ def runs(root, bench):
     return found
 
 
-def netlist_kind(folder):
-    """"extracted core" or "schematic", from the core's subcircuit in the run's cells.spice."""
+def detector_sources(folder):
+    """{cell: [header]} for each definition of taush and taush_core in the run's cells.spice, where header is the
+    (cell, extractor) of the last extraction header line above it, or None."""
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
-        raise DataError(f"{cells}: missing, so the core's netlist is unknown")
-    text = cells.read_text(errors="replace")
-    if not re.search(r"(?m)^\.subckt taush_core ", text):
-        raise DataError(f"{cells}: holds no taush_core")
-    return "extracted core" if re.search(rf"(?m)^{re.escape(EXTRACTED)}", text) else "schematic"
+        raise DataError(f"{cells}: missing, so the detector's netlist is unknown")
+    sources, header = defaultdict(list), None
+    for line in cells.read_text(errors="replace").splitlines():
+        if found := EXTRACTION_HEADER.match(line):
+            header = (found[1], found[2])
+        elif (found := SUBCIRCUIT.match(line)) and found[1] in DETECTOR_KINDS:
+            sources[found[1]].append(header)
+    return sources
+
+
+def netlist_kind(folder):
+    """"extracted macro", "extracted core" or "schematic", from the detector's subcircuits in the run's cells.spice."""
+    sources = detector_sources(folder)
+    if not sources:
+        raise DataError(f"{Path(folder) / 'cells.spice'}: holds neither taush nor taush_core")
+
+    # A header counts only for a subcircuit of the cell it names. The schematics follow the extractions in
+    # cells.spice, and the last extraction's header is still the nearest one above them.
+    for cell, kind in DETECTOR_KINDS.items():
+        for header in sources.get(cell, []):
+            if header == (cell, "the project"):
+                return kind
+            if header and header[0] == cell:
+                raise DataError(f"{Path(folder) / 'cells.spice'}: {cell} extracted by {header[1]}, "
+                                "which is neither the project's extraction nor a schematic")
+    return "schematic"
 
 
 def one_kind(folders):
     kinds = {netlist_kind(folder) for folder in folders}
     if len(kinds) != 1:
-        raise DataError("runs mix the extracted core and the schematic: " + ", ".join(sorted(kinds)))
+        raise DataError("runs mix netlists: " + ", ".join(sorted(kinds)))
     return kinds.pop()
 
 
@@ -171,32 +195,49 @@ def hold_errors(root):
 
 # OFFSET BENCH
 
-def offset_samples(root, corners=MISMATCH_CORNERS):
-    """{(corner, vref): [midpoint_mv of each sample]}, and the netlist. The samples must be numbered 1 to N without a
-    gap, and their mean less and plus 3 sigma must match the two values of the offset row in spec/values.csv."""
+def mismatch_samples(root, name, corners=MISMATCH_CORNERS):
+    """{(corner, vref): [name of each sample in sample order]} over the offset bench's runs, and the netlist. The
+    samples must be numbered 1 to N without a gap, where N is the sample count of the offset row in spec/values.csv."""
     samples, folders = defaultdict(dict), []
     for corner, params, sample, folder in runs(root, "offset"):
         if sample is None:
             raise DataError(f"{folder}: not a mismatch sample")
-        samples[(corner, params.get("vref"))][sample] = single(folder / "run.log", "midpoint_mv")
+        samples[(corner, params.get("vref"))][sample] = single(folder / "run.log", name)
         folders.append(folder)
-    require(samples, [(corner, vref) for corner in corners for vref in VREF_ENDS], "offset")
+    keys = [(corner, vref) for corner in corners for vref in VREF_ENDS]
+    require(samples, keys, "offset")
     bounds = offset_bounds(root)
     table = {}
-    for key in [(corner, vref) for corner in corners for vref in VREF_ENDS]:
+    for key in keys:
         numbered = samples[key]
-        if sorted(numbered) != list(range(1, len(numbered) + 1)) or len(numbered) < 2:
-            raise DataError(f"offset at {key[0]} VREF {key[1]:g} V: samples {sorted(numbered)} are not 1 to N")
-        values = [numbered[index] for index in sorted(numbered)]
         if key not in bounds:
             raise DataError(f"offset at {key[0]} VREF {key[1]:g} V: no row in values.csv")
-        count, low, high = bounds[key]
-        mean, sigma = statistics.mean(values), statistics.stdev(values)
-        if count != len(values) or abs(mean - 3*sigma - low) > 0.01 or abs(mean + 3*sigma - high) > 0.01:
-            raise DataError(f"offset at {key[0]} VREF {key[1]:g} V: {len(values)} samples give {mean - 3*sigma:.3f} to "
-                            f"{mean + 3*sigma:.3f} mV, values.csv has {count} samples and {low:.3f} to {high:.3f} mV")
-        table[key] = values
+        count = bounds[key][0]
+        if sorted(numbered) != list(range(1, count + 1)) or count < 2:
+            raise DataError(f"offset at {key[0]} VREF {key[1]:g} V: samples {sorted(numbered)} are not 1 to {count}, "
+                            "the count in values.csv")
+        table[key] = [numbered[index] for index in sorted(numbered)]
     return table, one_kind(folders)
+
+
+def offset_samples(root, corners=MISMATCH_CORNERS):
+    """{(corner, vref): [midpoint_mv of each sample]}, and the netlist. Their mean less and plus 3 sigma must match
+    the two values of the offset row in spec/values.csv."""
+    table, kind = mismatch_samples(root, "midpoint_mv", corners)
+    bounds = offset_bounds(root)
+    for (corner, vref), values in table.items():
+        _, low, high = bounds[(corner, vref)]
+        mean, sigma = statistics.mean(values), statistics.stdev(values)
+        if abs(mean - 3*sigma - low) > 0.01 or abs(mean + 3*sigma - high) > 0.01:
+            raise DataError(f"offset at {corner} VREF {vref:g} V: {len(values)} samples give {mean - 3*sigma:.3f} to "
+                            f"{mean + 3*sigma:.3f} mV, values.csv has {low:.3f} to {high:.3f} mV")
+    return table, kind
+
+
+def offset_hysteresis(root, corners=MISMATCH_CORNERS):
+    """{(corner, vref): (least, largest)} of hysteresis_mv over the mismatch samples, and the netlist."""
+    table, kind = mismatch_samples(root, "hysteresis_mv", corners)
+    return {key: (min(values), max(values)) for key, values in table.items()}, kind
 
 
 def offset_bounds(root):
