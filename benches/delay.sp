@@ -11,6 +11,7 @@ save v(out) v(clk) v(q) v(xdut.xcore.dp) v(xdut.xcore.dn)
 let k = 1
 stop when time > 450n
 tran 1n 100u 0 10n
+.include trip_bracket.ctl
 .include trip_search.ctl
 if faults > 0
   echo "clock_to_out_ns = failed"

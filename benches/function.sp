@@ -14,6 +14,7 @@ let spike_errors = 0
 let k = 1
 stop when time > 450n
 tran 1n 160u 0 10n
+.include trip_bracket.ctl
 
 let reference = 0
 while reference < 2

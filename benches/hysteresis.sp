@@ -11,6 +11,7 @@ save v(out) v(vsense) v(vref) v(xdut.tail) v(xdut.lp) v(xdut.ln) v(xdut.xcore.xs
 let k = 1
 stop when time > 450n
 tran 1n 100u 0 10n
+.include trip_bracket.ctl
 .include trip_search.ctl
 
 if faults = 0

@@ -5,20 +5,18 @@
 * The two searches share the samples: in the low state the next sample tests the upper trip point, in the
 * high state the lower one, so a flip moves the other search on. A restore sample at the far end of the span
 * sets the state only where one search is done and the other needs the other state.
-* The upper search starts in the bracket from 0 to 25 mV and the lower one from -25 mV to 0, which take 8
-* samples each to 0.1 mV where the whole span takes 10. A search that closes on an end of its bracket that it
-* never tested goes on from there to the end of the span, so a trip point beyond 25 mV or on the other side
-* of zero costs samples but is still found.
+* Each search starts in the bracket that the bench sets (first_upper_lo to first_upper_hi, first_lower_lo to
+* first_lower_hi) and closes to the bench's resolution; trip_bracket.ctl gives the usual ones. A search that
+* closes on an end of its bracket that it never tested goes on from there to the end of the span, so a trip
+* point outside its bracket costs samples but is still found.
 let vddv = @vdd[dc]
 let vr = @vref_src[dc]
 let span = 40m
-let bracket = 25m
-let resolution = 0.1m
 let lastsample = k + 60
-let upper_lo = 0
-let upper_hi = bracket
-let lower_lo = -bracket
-let lower_hi = 0
+let upper_lo = first_upper_lo
+let upper_hi = first_upper_hi
+let lower_lo = first_lower_lo
+let lower_hi = first_lower_hi
 let upper_done = 0
 let lower_done = 0
 let upper = 0
@@ -60,22 +58,22 @@ dowhile (upper_done + lower_done) < 2
   end
   if (upper_hi - upper_lo) le resolution
     let upper_done = 1
-    if upper_hi eq bracket
+    if upper_hi eq first_upper_hi
       let upper_hi = span
       let upper_done = 0
     end
-    if upper_lo eq 0
+    if upper_lo eq first_upper_lo
       let upper_lo = -span
       let upper_done = 0
     end
   end
   if (lower_hi - lower_lo) le resolution
     let lower_done = 1
-    if lower_hi eq 0
+    if lower_hi eq first_lower_hi
       let lower_hi = span
       let lower_done = 0
     end
-    if lower_lo eq -bracket
+    if lower_lo eq first_lower_lo
       let lower_lo = -span
       let lower_done = 0
     end

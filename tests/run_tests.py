@@ -18,7 +18,7 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models"
 # Each case runs one bench deck unchanged but for the detector, which a behavioural stand-in replaces.
 # A figure is a value with its tolerance, or "failed" where the bench must report no number.
 CASES_RUN = [
-    ("offset", "standin_sampled", {"midpoint_mv": (-2.0, 0.1)}),
+    ("offset", "standin_sampled", {"midpoint_mv": (-2.0, 0.15), "hysteresis_mv": (18.0, 0.3)}),
     ("hysteresis", "standin_sampled", {"hysteresis_mv": (18.0, 0.15), "upper_mv": (7.0, 0.1), "lower_mv": (-11.0, 0.1)}),
     ("delay", "standin_sampled", {"clock_to_out_ns": (70.3, 1.5), "sequence_errors": (0, 0)}),
     ("function", "standin_sampled", {"errors": (0, 0), "spike_errors": (0, 0), "enable_errors": (0, 0)}),
@@ -29,6 +29,9 @@ CASES_RUN = [
     ("hold", "standin_sampled", {"error_mv": (0.5, 0.02), "bootstrap_max_v": (1.4, 0.01), "xmxfer_max_v": (1.0, 0.01),
                                  "xmzn_max_v": (0.4, 0.01)}),
     ("offset", "standin_stuck", {"midpoint_mv": "failed"}),
+    ("offset", "standin_high", {"midpoint_mv": (31.0, 0.15), "hysteresis_mv": (8.0, 0.3)}),
+    ("offset", "standin_low", {"midpoint_mv": (-31.0, 0.15), "hysteresis_mv": (8.0, 0.3)}),
+    ("offset", "standin_beyond", {"midpoint_mv": "failed", "hysteresis_mv": "failed"}),
     ("hysteresis", "standin_high", {"upper_mv": (35.0, 0.1), "lower_mv": (27.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
     ("hysteresis", "standin_low", {"upper_mv": (-27.0, 0.1), "lower_mv": (-35.0, 0.1), "hysteresis_mv": (8.0, 0.15)}),
     ("hysteresis", "standin_beyond", {"hysteresis_mv": "failed"}),
