@@ -14,10 +14,10 @@ dowhile j < search_end
   let ref_end = -1
   meas tran source_sense find v(sense_src) at=$&tread
   meas tran source_ref find v(ref_src) at=$&tread
-  meas tran sense_read find v(xdut.xcore.hs) at=$&tread
-  meas tran ref_read find v(xdut.xcore.hr) at=$&tread
-  meas tran sense_end find v(xdut.xcore.hs) at=$&tend
-  meas tran ref_end find v(xdut.xcore.hr) at=$&tend
+  meas tran sense_read find v(xdut.xcore_hs) at=$&tread
+  meas tran ref_read find v(xdut.xcore_hr) at=$&tread
+  meas tran sense_end find v(xdut.xcore_hs) at=$&tend
+  meas tran ref_end find v(xdut.xcore_hr) at=$&tend
   echo "held $&j $&source_sense $&source_ref $&sense_read $&ref_read $&sense_end $&ref_end"
   let j = j + 1
 end

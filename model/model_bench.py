@@ -14,6 +14,8 @@ CHATTER_SAMPLES = 20000
 MODEL_SEED = 1
 COMPARED_OVERDRIVES_MV = (0.3, 3.0, 50.0)
 BOLTZMANN = 1.380649e-23
+STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                              "sg13g2_stdcell.spice")
 
 
 class BenchError(Exception):
@@ -256,6 +258,8 @@ def deck_head(title, header, netlist):
 def trip_deck(level, header, netlist, with_delays):
     lines = [
         ".param vsense=%g vref=%g" % (level, level),
+        "* The netlist holds the macro flat, so the bench's own kit buffers come from the kit.",
+        ".include %s" % STANDARD_CELLS,
         ".include %s/cells/taush.spice" % ROOT,
         ".include %s/benches/fixture.spice" % ROOT,
         ".include %s/benches/host_load.spice" % ROOT,
@@ -263,7 +267,7 @@ def trip_deck(level, header, netlist, with_delays):
         "",
         ".control",
         "set num_threads=1",
-        "save v(out) v(clk) v(sense_src) v(ref_src) v(xdut.xcore.hs) v(xdut.xcore.hr)",
+        "save v(out) v(clk) v(sense_src) v(ref_src) v(xdut.xcore_hs) v(xdut.xcore_hr)",
         "let hold_read = %g" % HOLD_READ,
         "let hold_end = %g" % HOLD_END,
         "let k = 1",
