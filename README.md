@@ -8,10 +8,11 @@ hysteresis is set by the width ratio of the cross-coupled pair to the diode-conn
 circuit (10 units to 8), which in weak inversion gives V_H = 2 n U_T ln(W_B / W_A), proportional to
 absolute temperature. The circuit runs from 1.08 to 1.32 V and -40 to 105 C.
 
-Every block is hand-written SPICE on sg13_lv devices. The core (both switches, the preamp, the decision
-circuit and the buffer) is drawn in Magic from the kit's device generators and signed off on its own, and
-every bench that holds the core simulates its extraction. The clock generator, the bias mirror tree and the
-power-on reset stay schematic. A real-number SystemVerilog model (model/taush_model.sv), run in Icarus
+Every block is hand-written SPICE on sg13_lv devices. The whole detector is drawn as one macro, cell taush,
+in Magic from the kit's device generators and standard cells, with a VDD and VSS ring and every pin on
+metal at its edge, and it is signed off on its own with its LEF. The core (both switches, the preamp, the
+decision circuit and the buffer) is also signed off alone. Every bench that holds the whole detector
+simulates the macro's extraction. A real-number SystemVerilog model (model/taush_model.sv), run in Icarus
 Verilog, takes its parameters from block simulations at each corner and runs the long noisy-ramp chatter
 record. The datasheet is doc/datasheet.rst.
 
@@ -26,7 +27,8 @@ record. The datasheet is doc/datasheet.rst.
       VREF -10k-->[taush_switch]--HR-->+-------------+  +---------------+  +--------------+
                                              ^ tail 2 uA, keep-alive 2 x 0.1 uA
        IBIAS --->[taush_bias]----------------+
-                 |<----------------------- taush_core (drawn) ----------------------->|
+                 |<----------------------- taush_core ------------------------------->|
+      |<------------------------------- taush, the drawn macro ------------------------------>|
 
 PH1 tracks while CLK is high and the sample is taken on the falling edge of CLK. The preamp's mirrors
 connect to its loads only while DECIDE is high, which is in hold and while the preset holds the decision
@@ -34,28 +36,50 @@ circuit, so the comparator acts on the sample alone. The preset is a clamp on th
 holds OUT low from EN low until the end of the first complete track phase after EN rises. A power-on reset
 holds the same sequence after every power-up, whatever EN does, until the supply can serve the comparator.
 
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| VDD | supply | 1.08 to 1.32 V | |
-| VSS | ground | 0 V | |
-| VSENSE | analog in | 0.15 to 0.40 V through 10 kOhm | sensor |
-| VREF | analog in | 0.15 to 0.40 V through 10 kOhm | reference |
-| CLK | digital in | 1 MHz, 50 % duty | high tracks, the falling edge samples |
-| EN | digital in | VSS or VDD | high enables |
-| IBIAS | analog | 0.25 uA drawn out of the pin, rising with the supply | feeds the mirror tree and the power-on reset from a diode-connected PMOS |
-| OUT | digital out | VSS to VDD | drives one sg13g2 flip-flop D input, which takes it on the rising CLK edge |
+| Pin | Direction | Range | Function | Edge and metal |
+|---|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | | top, Metal4 (inner ring) |
+| VSS | ground | 0 V | | outer ring, every edge |
+| VSENSE | analog in | 0.15 to 0.40 V through 10 kOhm | sensor | left, TopMetal1 |
+| VREF | analog in | 0.15 to 0.40 V through 10 kOhm | reference | right, TopMetal1 |
+| CLK | digital in | 1 MHz, 50 % duty | high tracks, the falling edge samples | top, Metal4 |
+| EN | digital in | VSS or VDD | high enables | top, Metal4 |
+| IBIAS | analog | 0.25 uA drawn out of the pin, rising with the supply | feeds the mirror tree and the power-on reset from a diode-connected PMOS | bottom, Metal2 |
+| OUT | digital out | VSS to VDD | drives one sg13g2 flip-flop D input, which takes it on the rising CLK edge | bottom, Metal5 |
+
+doc/layout.rst gives each pin's position along its edge.
 
 | Cell | Schematic | Layout |
 |---|---|---|
-| taush | cells/taush.spice | |
+| taush | cells/taush.spice | layout/taush.tcl, 131.3 um by 98.4 um |
 | taush_core | cells/taush_core.spice | layout/taush_core.tcl, 123.7 um by 78.4 um |
 | taush_switch | cells/taush_switch.spice | in taush_core |
 | taush_preamp | cells/taush_preamp.spice | in taush_core |
 | taush_decision | cells/taush_decision.spice | in taush_core |
 | taush_buffer | cells/taush_buffer.spice | in taush_core |
-| taush_bias | cells/taush_bias.spice | schematic only |
-| taush_clockgen | cells/taush_clockgen.spice | schematic only |
-| taush_por | cells/taush_por.spice | schematic only |
+| taush_bias | cells/taush_bias.spice | layout/taush_bias.tcl, 84.0 um by 6.7 um |
+| taush_clockgen | cells/taush_clockgen.spice | layout/taush_clockgen.tcl, 40.8 um by 7.0 um |
+| taush_por | cells/taush_por.spice | layout/taush_por.tcl, 20.7 um by 14.3 um |
+
+## Using the macro
+
+- GDS: `make layout` writes build/layout/taush.gds, whose top cell taush is the macro, with the kit's
+  standard cells inside it. Place it whole and join VDD and VSS to the ring.
+- LEF: build/layout/taush.lef (CLASS BLOCK) gives the outline, each pin on its metal and the rest of the
+  macro as obstruction, for a placer and router.
+- Symbol: xschem/taush.sym, with the pins in the order of the subcircuit. Add the xschem/ folder to
+  XSCHEM_LIBRARY_PATH. The symbol writes the instance line only, so the netlist must include one of the
+  SPICE netlists below.
+- SPICE: cells/taush.spice and the cells it names are the schematic, on the kit's sg13_lv models and
+  standard cells. `make extraction` writes the macro's C-only extraction with its parallel fingers merged,
+  build/extracted/taush.merged.spice, the netlist that every whole-detector row is judged on. Both have the
+  port order VSENSE VREF CLK EN IBIAS OUT VDD VSS.
+- Model: model/taush_model.sv is the real-number model for a system simulation in SystemVerilog. It reads
+  its parameters from a file that the model bench writes for each corner (taush_params.txt in the bench's
+  run folder), and model/taush_model_tb.sv shows how it is driven.
+
+IBIAS must rise with the supply, and EN and CLK must swing between VSS and VDD. OUT is stable from 500 ns
+after a sampling edge, when the host flip-flop takes it on the next rising CLK edge.
 
 ## Results
 
@@ -104,49 +128,55 @@ extraction, and doc/crossings.rst gives the blocks at five more corners.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the machine, beside ngspice, Magic, Icarus
-Verilog (iverilog and vvp) and the ihp-sg13g2 kit under PDK_ROOT. The datasheet's plots also need
-matplotlib (`python3 -m pip install matplotlib`), which CI does not use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands on the pending list, signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine, beside ngspice, Magic, xschem,
+Icarus Verilog (iverilog and vvp) and the ihp-sg13g2 kit under PDK_ROOT. The datasheet's plots also need
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list,
+signoff/pending.
 
-    make test        # the tests of the benches' own measurement code, the finger merge and the plots' readers
-    make signoff     # draws and extracts the core, then runs both sign-off configurations
+    make test        # the tests of the benches' own measurement code, the finger merge, the plots' readers and the symbol
+    make signoff     # draws and extracts the core and the macro, then runs the three sign-off configurations
+    make sim BENCH=function CORNER=slow_cold   # one bench at one corner while designing
     make crossings   # each block's shortest bench at five more corners, outside CI (doc/crossings.rst)
-    make curves      # held error over the input range and power over temperature, outside CI
-    make plots RUN=build/signoff/taush LABEL="..."   # the datasheet's plots and table from a whole run
     make curves      # the hold bench over the input range and the power bench over temperature, outside CI
-    make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots in doc/plots
+    make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots and table from a whole run
+    make layout-png  # the pictures of the drawn core and macro in doc/plots
 
-`make signoff` draws the core (`make layout`, build/layout/taush_core.gds), extracts it with `signoff
-extract` and merges its parallel fingers into multi-finger devices (`make extraction`,
-build/extracted/taush_core.merged.spice). It then runs `signoff run signoff/taush_core.toml`, which
-judges the drawn core alone (DRC, LVS, extraction and the hysteresis row), and `signoff run
-signoff/taush.toml`, every bench at every corner around the extracted core. `make sim BENCH=function
-CORNER=slow_cold` runs one bench at one corner while designing. `.ci/run` is what CI runs: the tests, then
-`make signoff`, then it prints signoff/pending and its wall and CPU time.
+`make layout` draws the core and the macro (build/layout/taush_core.gds, build/layout/taush.gds and
+build/layout/taush.lef), and `make block CELL=taush_bias` draws one block alone. `make extraction` extracts
+both with `signoff extract` and merges their parallel fingers into multi-finger devices
+(build/extracted/taush_core.merged.spice and build/extracted/taush.merged.spice). `make signoff` then runs
+`signoff run signoff/taush_core.toml`, which judges the drawn core alone (DRC, LVS, extraction and the
+hysteresis row), and `signoff run signoff/taush_macro.toml`, which judges the drawn macro alone (DRC, LVS,
+extraction, the LEF and the power row), beside `signoff run signoff/taush.toml`, every bench at every
+corner on the macro's extraction. `.ci/run` is what CI runs: the tests, then `make signoff`, then it reads
+every whole-detector deck for the macro's extraction and prints signoff/pending and its wall and CPU time.
 
 The datasheet's plots are drawn by doc/plots/plot_datasheet.py from a whole sign-off run and from `make
-curves`, and each names its run and whether its figures come from the extracted core, the schematic or the
+curves`, and each names its run and whether its figures come from the extracted macro, the schematic or the
 model. `make curves` runs the hold bench at five VSENSE and three VREF levels and the power bench at -40, 27
 and 105 C, two ngspice at a time, in about 13 CPU-minutes (build/curves). The power sweep runs at typical,
 slow_cold and fast_hot only, because slow_hot has the process, supply and passives of slow_cold and so lies on
 its sweep. The script needs matplotlib, which `make test` does not. Where a run folder lacks a figure, a
 corner or a sample that a plot needs, it stops with a message before any plot is drawn.
 
-The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock
-through a kit buffer, and takes its supplies from {vdd}. The delay and function benches load OUT with a
-sg13g2_dfrbp_1 on its own supply and read its Q. The other benches never read Q and load OUT and CLK with
-the flip-flop's largest pin capacitance from the kit's Liberty data (benches/host_load.spice), which
-saves about a fifth of their time. Trip points are found with the clock running, by a clocked bisection
-to 0.1 mV (benches/trip_search.ctl) in which the two searches share about 18 samples, and sample sequences
-are played and checked against the host flip-flop by benches/play_samples.ctl. Benches reach nets inside
-the core by the names that the extraction gives them (xdut.xcore.xsense_gate for the gate node of the
-sense switch), so they run only on the extraction. The block benches switch, comparator, formula,
-buffer, clockgen and bias were used to design the blocks, and formula, buffer and clockgen carry rows of
-their own.
+The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock and
+EN through kit buffers, and takes its supplies from {vdd}. The delay and function
+benches load OUT with a sg13g2_dfrbp_1 on its own supply and read its Q. The other benches never read Q and
+load OUT and CLK with the flip-flop's largest pin capacitance from the kit's Liberty data
+(benches/host_load.spice), which saves about a fifth of their time. Trip points are found with the clock
+running, by a clocked bisection (benches/trip_search.ctl) in which the two searches share their samples,
+to 0.1 mV from brackets of 0 to 25 mV and -25 mV to 0 (benches/trip_bracket.ctl). The offset bench alone
+starts each search in a 12.5 mV bracket about its corner's nominal trip point and resolves it to 0.25 mV,
+since its figure is judged against 15 mV, in 13 to 15 samples. Sample sequences are played and checked
+against the host flip-flop by benches/play_samples.ctl. Benches reach nets inside the macro by their
+hierarchical names (xdut.xcore.xsense_gate for the gate node of the sense switch), which the sign-off
+command maps onto the flat extraction (xcore_xsense_gate), so they run only on the extraction. The block
+benches switch, comparator, formula, buffer, clockgen, bias and por were used to design the blocks on their
+schematics, and formula, buffer and clockgen carry rows of their own.
 
 The model bench (model/model_bench.py) is a command bench. At each corner it runs, through the sign-off
-header and netlist, three clocked trip searches of the whole detector at VREF 0.15, 0.275 and 0.40 V, with
+header and netlist, three clocked trip searches of the macro's extraction at VREF 0.15, 0.275 and 0.40 V, with
 the held nodes read against the sources in the same runs for each switch's pedestal and droop. At 0.275 V
 the same run goes on to time both edges at 0.1 to 50 mV of overdrive and from the far end of the range.
 A .noise run gives the preamp's input noise and the hold capacitor's kT/C. The script writes the model's
@@ -158,10 +188,13 @@ missing or garbled parameter file, an unknown OUT or any failed measure.
 `make test` runs the row benches on behavioural stand-ins for the detector whose figures are known
 (tests/cases), and checks that each bench finds them, that a stand-in that never trips gives no number,
 that trip points beyond the search's first bracket are still found and one beyond its span gives no
-number, and that a stand-in which follows spikes in
-track is caught. It also checks the finger merge against a small netlist with known sums, and the readers of the
-datasheet plots against run folders with known figures, garbled logs and missing runs.
+number, and that a stand-in which follows spikes in track is caught. It also checks the finger merge
+against a small netlist with known sums, the model bench's readers, the readers of the datasheet plots
+against run folders with known figures, garbled logs and missing runs, and the symbol: xschem netlists a
+schematic that instantiates xschem/taush.sym (tests/cases/taush_instance.sch), and the instance line must
+carry the port order of cells/taush.spice.
 
-Design notes are in doc/: the datasheet (doc/datasheet.rst), the design review
-(doc/design_review.rst), the drawn core (doc/layout.rst), the crossings (doc/crossings.rst) and the design
-failures met so far (doc/failures.rst).
+Design notes are in doc/: the datasheet (doc/datasheet.rst), the design review (doc/design_review.rst),
+the layout of the macro and the core (doc/layout.rst), the crossings (doc/crossings.rst) and the design
+failures met so far (doc/failures.rst). doc/attempts/ holds the records of the three attempts at
+formula_ratio.
