@@ -13,7 +13,7 @@ set num_threads=1
 save v(out) v(temperature)
 let k = 1
 stop when time > 450n
-tran 1n 100u 0 50n
+tran 1n 100u 0 10n
 
 * NOMINAL TRIP POINTS
 * Each search starts in a 12.5 mV bracket about its corner's nominal trip point, half the hysteresis that the

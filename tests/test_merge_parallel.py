@@ -18,6 +18,10 @@ X3 a h b VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.15u l=1u pre_layout=0
 X4 a g b VDD sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.3u l=1u pre_layout=0
 X5 a VSS cap_cmim l=7u w=7u
 Cw0 a b 1.5e-17
+Cw1 a g 9e-18
+Cw2 b VSS 2e-18
+Cw3 g 0 1e-18
+Cw4 h a 3.5e-18
 .ends taush_core
 """
 
@@ -46,6 +50,14 @@ def main():
     results.append(check("another gate or width is not merged", len(mos) == 3))
     results.append(check("capacitors and the MIM are copied", "Cw0 a b 1.5e-17" in lines and "X5 a VSS cap_cmim l=7u w=7u" in lines))
 
+    # SMALL COUPLING
+    kept, dropped, total = merge_parallel.drop_small_coupling(NETLIST.splitlines(True))
+    names = [line.split()[0] for line in kept if line.startswith("Cw")]
+    results.append(check("coupling under 10 aF is dropped and capacitors to ground are kept",
+                         names == ["Cw0", "Cw2", "Cw3"]))
+    results.append(check("the dropped and total capacitance are summed",
+                         abs(dropped - 12.5e-18) < 1e-22 and abs(total - 30.5e-18) < 1e-22))
+
     # GARBLED INPUT
     with tempfile.TemporaryDirectory() as folder:
         bad = Path(folder) / "bad.spice"
@@ -58,6 +70,10 @@ def main():
         run = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_parallel.py"), str(empty),
                               str(Path(folder) / "out.spice")], capture_output=True, text=True)
         results.append(check("a netlist with no transistor fails", run.returncode != 0))
+        bad.write_text(NETLIST.replace("Cw1 a g 9e-18", "Cw1 a g nine"))
+        run = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_parallel.py"), str(bad),
+                              str(Path(folder) / "out.spice")], capture_output=True, text=True)
+        results.append(check("a garbled capacitor fails", run.returncode != 0))
 
     print(f"merge tests: {sum(results)} of {len(results)} passed")
     sys.exit(0 if all(results) else 1)
