@@ -56,16 +56,24 @@ def held_rows(text):
 
 
 def delay_rows(text, source):
-    """Rows 'delay edge start overdrive_mv ns' of the transistors, or the model's 'model_delay' lines."""
+    """Rows 'delay edge start overdrive_mv ns' of the transistors, or the model's 'model_delay' lines. A model edge
+    that did not come within its sample is read as None, since no row judges the model's delays."""
     rows = []
     if source == "transistor":
         pattern = r"^delay (rising|falling) (band|far) (%s) (%s)\s*$" % (NUMBER, NUMBER)
     else:
-        pattern = r"^model_delay edge=(rising|falling) start=(band|far) overdrive_mv=(%s) ns=(%s)\s*$" % (NUMBER, NUMBER)
-    for match in re.finditer(pattern, text, re.M):
-        rows.append((match.group(1), match.group(2), float(match.group(3)), float(match.group(4))))
+        pattern = r"^model_delay edge=(rising|falling) start=(band|far) overdrive_mv=(%s) ns=(%s|none)\s*$" % (NUMBER, NUMBER)
+    prefix = "delay " if source == "transistor" else "model_delay "
+    for line in text.splitlines():
+        if not line.startswith(prefix):
+            continue
+        match = re.match(pattern, line)
+        if not match:
+            raise BenchError("unreadable %s delay line: %s" % (source, line))
+        ns = None if match.group(4) == "none" else float(match.group(4))
+        rows.append((match.group(1), match.group(2), float(match.group(3)), ns))
     for row in rows:
-        if row[3] <= 0:
+        if row[3] is not None and row[3] <= 0:
             raise BenchError("a delay measure failed: %s" % (row,))
     edges = {(row[0], row[1]) for row in rows}
     if edges != {("rising", "band"), ("falling", "band"), ("rising", "far"), ("falling", "far")}:
@@ -74,13 +82,16 @@ def delay_rows(text, source):
 
 
 def model_trips(text):
-    """Model trip points in V at each reference level, from its 'model_trip' lines."""
+    """Model trip points in V at each reference level, from its 'model_trip' lines; None where the model's own
+    search had faults, so that its row gets no number."""
     trips = {}
     pattern = r"^model_trip vref=(%s) upper_mv=(%s) lower_mv=(%s) samples=(\d+) faults=(\d+)\s*$" % (NUMBER, NUMBER, NUMBER)
     for match in re.finditer(pattern, text, re.M):
+        level = round(float(match.group(1)), 4)
         if int(match.group(5)) != 0:
-            raise BenchError("model trip search at %s V had %s faults" % (match.group(1), match.group(5)))
-        trips[round(float(match.group(1)), 4)] = (float(match.group(2)) / 1e3, float(match.group(3)) / 1e3)
+            trips[level] = None
+        else:
+            trips[level] = (float(match.group(2)) / 1e3, float(match.group(3)) / 1e3)
     if sorted(trips) != sorted(round(level, 4) for level in LEVELS):
         raise BenchError("model trip searches missing: %s" % sorted(trips))
     return trips
@@ -392,11 +403,17 @@ def main():
     rising, falling = chatter_counts(text)
 
     # FIGURES
+    # A figure that the model could not give is printed as failed, which its row reads as no number. The chatter
+    # record is printed in any case, because a detector with almost no hysteresis is what it must catch.
     for index, end in ((0, "low"), (2, "high")):
         level = round(LEVELS[index], 4)
         for which, name in ((0, "upper"), (1, "lower")):
-            error = (model[level][which] - trips[index][which]) * 1e3
             print("%s_%s_transistor_mv = %.4f" % (name, end, trips[index][which] * 1e3))
+            if model[level] is None:
+                print("%s_%s_model_mv = failed" % (name, end))
+                print("trip_error_mv = failed")
+                continue
+            error = (model[level][which] - trips[index][which]) * 1e3
             print("%s_%s_model_mv = %.4f" % (name, end, model[level][which] * 1e3))
             print("trip_error_mv = %.4f" % error)
     print("chatter_toggles = %d" % rising)
@@ -410,11 +427,12 @@ def main():
             match = [m for m in model_delays if m[0] == edge and m[1] == start and abs(m[2] - od) < 1e-6]
             if len(match) != 1:
                 raise BenchError("no model delay for %s %s %g mV" % (edge, start, od))
-            handle.write("%g,%s,%s,%.3f,%.3f\n" % (od, edge, start, ns, match[0][3]))
+            model_ns = match[0][3]
+            handle.write("%g,%s,%s,%.3f,%s\n" % (od, edge, start, ns, "none" if model_ns is None else "%.3f" % model_ns))
             if start == "band" and any(abs(od - c) < 1e-6 for c in COMPARED_OVERDRIVES_MV):
                 label = ("%g" % od).replace(".", "p")
                 print("%s_%smv_transistor_ns = %.2f" % (edge, label, ns))
-                print("%s_%smv_model_ns = %.2f" % (edge, label, match[0][3]))
+                print("%s_%smv_model_ns = %s" % (edge, label, "failed" if model_ns is None else "%.2f" % model_ns))
 
     print("input_noise_uv = %.1f" % (input_noise * 1e6))
     print("ktc_uv = %.1f" % (ktc * 1e6))

@@ -94,8 +94,12 @@ module taush_model_tb;
       #990;
     join_any
     disable fork;
-    if (edge_time < 0.0) $fatal(1, "model: no %s edge within 990 ns at %0.3f mV", direction, overdrive * 1.0e3);
-    $display("model_delay edge=%s start=%s overdrive_mv=%0.4f ns=%0.3f", direction, start, overdrive * 1.0e3, edge_time);
+    // An edge that has not come before the next sample is printed as none, and the run goes on to the chatter
+    // record, which a detector without hysteresis must fail.
+    if (edge_time < 0.0)
+      $display("model_delay edge=%s start=%s overdrive_mv=%0.4f ns=none", direction, start, overdrive * 1.0e3);
+    else
+      $display("model_delay edge=%s start=%s overdrive_mv=%0.4f ns=%0.3f", direction, start, overdrive * 1.0e3, edge_time);
     #10;
   endtask
 

@@ -116,6 +116,13 @@ def main():
     results.append(check("transistor delays are read", len(rows) == 8 and rows[0] == ("rising", "band", 0.1, 380.0)))
     results.append(check("delays without the far edges fail", fails(
         model_bench.delay_rows, "\n".join(DELAYS.splitlines()[:6]), "transistor")))
+    model_lines = "".join("model_delay edge=%s start=%s overdrive_mv=%s ns=%s\n" % (edge, start, od, ns) for edge, start, od, ns in (
+        ("rising", "band", "0.1000", "none"), ("falling", "band", "0.1000", "361.000"),
+        ("rising", "far", "5.0000", "90.000"), ("falling", "far", "5.0000", "86.000")))
+    read = model_bench.delay_rows(model_lines, "model")
+    results.append(check("a model edge that never came is read as missing", read[0][3] is None and read[1][3] == 361.0))
+    results.append(check("a transistor delay of none fails", fails(
+        model_bench.delay_rows, DELAYS.replace("380.0", "none", 1), "transistor")))
 
     # TRIP POINTS ON THE HELD DIFFERENCE
     trips = [(9e-3, -8e-3)] * 3
@@ -138,7 +145,9 @@ def main():
             "model_trip vref=0.2750 upper_mv=9.3 lower_mv=-9.3 samples=20 faults=0\n")
     low = model_bench.model_trips(good)[0.15]
     results.append(check("model trip points are read in volts", abs(low[0] - 9.4e-3) < 1e-12 and abs(low[1] + 9.3e-3) < 1e-12))
-    results.append(check("a model search with faults fails", fails(model_bench.model_trips, good.replace("faults=0", "faults=2", 1))))
+    faulty = model_bench.model_trips(good.replace("faults=0", "faults=2", 1))
+    results.append(check("a model search with faults gives no trip points, the others still read",
+                         faulty[0.15] is None and faulty[0.4] is not None))
     results.append(check("a missing model search fails", fails(model_bench.model_trips, good.splitlines()[0])))
     results.append(check("the chatter record is read", model_bench.chatter_counts(
         "model_chatter vref=0.2750 samples=20000 rising=3 falling=1\n") == (3, 1)))
