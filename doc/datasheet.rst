@@ -23,14 +23,16 @@ Block diagram
       VREF -10k-->[taush_switch]--HR-->+-------------+  +---------------+  +--------------+
                                              ^ tail 2 uA, keep-alive 2 x 0.1 uA
        IBIAS --->[taush_bias]----------------+
-                 |<----------------------- taush_core (drawn) ----------------------->|
+                 |<----------------------- taush_core ------------------------------->|
+      |<------------------------------- taush, the drawn macro ------------------------------>|
 
 Two bootstrapped switches track while CLK is high and hold from its falling edge. The PMOS-input preamp
 drives the decision circuit through cascoded 1:2 NMOS mirrors, which connect to the preamp loads only in
 hold, so a spike during track that is never sampled cannot change OUT. The decision circuit flips at the
 upper or lower trip point according to its state, and a self-biased buffer with an inverter turns its
-outputs into a rail-to-rail OUT. The core is drawn, the clock generator, the bias mirror tree and the
-power-on reset are schematic blocks around it.
+outputs into a rail-to-rail OUT. The whole detector is drawn as one macro of 131.3 um by 98.4 um, with
+its pins on metal at its edges (doc/layout.rst gives their places), and its abstract (LEF) and xschem
+symbol come with it.
 
 Pins
 ----
@@ -123,7 +125,7 @@ Operation
 The sample is taken on the falling edge of CLK. The decision is made in the hold phase that follows, and
 OUT has settled before the next rising edge of CLK, when the host flip-flop takes it, for any sample at
 least a few tens of microvolts past a trip point (see below). Clock to output is timed from the sampling
-edge and stays under 150 ns for 5 mV of overdrive at every corner on the extracted core.
+edge and stays under 150 ns for 5 mV of overdrive at every corner on the extracted macro.
 
 With EN low both switches are open, the clock generator stops, and only the IBIAS branch and the power-on
 reset draw current. A PMOS clamp holds the decision circuit in its low state from EN low until the end of
@@ -135,8 +137,11 @@ A power-on reset (taush_por) holds the same sequence whatever EN does, until the
 comparator. It compares a stack of one PMOS and one NMOS diode, fed from IBIAS, with a share of IBIAS, and
 lets go at 0.42 V (fast_hot) to 0.88 V (slow_cold) of supply on a 100 us ramp, and 0.12 to 0.27 us after
 the start of a 100 ns ramp, and it draws 32 to 70 nA (its block bench, benches/por.sp, run with ``signoff
-sim`` at the four corners and the five crossings of doc/crossings.rst). IBIAS must therefore rise with the
-supply. Without it the reset's output is undefined.
+sim`` at the four corners and the five crossings of doc/crossings.rst). On the reset's own drawn
+extraction the same bench gave 0.44 to 0.89 V and 0.13 to 0.43 us (0.44 us at the crossing ss, 1.08 V,
+-40 C, bcs passives), from a copy of the configuration that named that extraction, with ``signoff sim``
+at the four corners and two crossings. The wiring and gate poly of the reset's long devices slow its
+diode node. IBIAS must rise with the supply. Without it the reset's output is undefined.
 
 Electrical characteristics
 --------------------------
@@ -145,9 +150,10 @@ The table below is generated from one whole sign-off run, named in its first lin
 doc/plots/datasheet_table.py (``make plots``). The minimum and maximum are taken over the four locked
 corners (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff, 1.32 V,
 105 C, bcs passives; slow_hot: ss, 1.08 V, 105 C, wcs passives) and over both ends of the input range. The
-typical column is the typical corner. Netlist says what was simulated: the extracted core with the
-schematic clock generator, bias tree and reset around it, the schematic alone for block benches, or the
-model. Mismatch runs at typical, slow_cold and fast_hot only.
+typical column is the typical corner. Netlist says what was simulated: the extracted macro, the schematic
+alone for block benches, or the model. Mismatch runs at typical, slow_cold and fast_hot only. The second
+table gives, at each of those corners, the least and largest hysteresis of the 30 mismatch samples, since
+the decision units are 0.15 um2 each and their mismatch moves each trip point.
 
 .. include:: datasheet_figures.rst
 
@@ -183,7 +189,7 @@ drawn from the GDS by ``make layout-png``.
 
 .. image:: plots/power.png
 
-.. image:: plots/taush_core_layout.png
+.. image:: plots/taush_layout.png
    :width: 100%
 
 Changes from the original design
@@ -241,9 +247,10 @@ Indonesian.
      - The switches need only two phases, and the long delays give at least 2 ns of non-overlap at every
        corner.
    * - Layout of 125 um by 35 um in metal 1, metal 2 and poly (comparator paper, section 4, figure 15)
-     - Core of 123.7 um by 78.4 um with the four MIM capacitors, a common-centroid input pair and
-       interdigitated mirrors and decision rows
-     - The drawn core holds the switches and capacitors too, and matching sets the offset.
+     - Macro of 131.3 um by 98.4 um, with a core of 123.7 um by 78.4 um that holds the four MIM capacitors,
+       a common-centroid input pair and interdigitated mirrors and decision rows
+     - The macro holds the switches, capacitors, clock generator, mirror tree and reset too, and matching
+       sets the offset.
 
 What was not verified
 ---------------------
@@ -251,8 +258,10 @@ What was not verified
 - Noise is an estimate from .noise of the preamp into its decision load, because ngspice has no periodic
   noise analysis and its devices are silent in transient. It is integrated from 1 Hz, so flicker noise is
   in it, and the model treats it as independent from sample to sample.
-- Only the core is drawn. The clock generator, the bias mirror tree and the power-on reset are simulated
-  as schematics with estimated wire loads. The extraction is capacitance only.
+- The extraction is capacitance only, and the block benches (clockgen, buffer, formula, noise, switch,
+  comparator, bias and reset) simulate the blocks' schematics.
+- The LEF passed the sign-off command's check of its size, pins and obstruction, and was not placed in a
+  chip. The symbol was checked by netlisting one instance with xschem.
 - Mismatch runs at typical, slow_cold and fast_hot with 30 fixed-seed samples each, not at slow_hot, and
   never together with the power-up or the ramp.
 - The hysteresis holds 0.80 of 2 n U_T ln(W_B / W_A) at fast_hot, not 0.9, so the width ratio alone does
@@ -267,4 +276,5 @@ What was not verified
   its process, supply and passives with slow_cold, so it lies on the ss curve.
 - ESD, pads, the supply's own noise, and inputs outside 0.15 to 0.40 V were not simulated.
 - The sign-off command labels every figure of the whole-detector run "on the schematic", although each
-  bench that holds the core simulates its extraction. The Netlist column above is read from the decks.
+  bench that holds the detector simulates the macro's extraction. The Netlist column above is read from
+  the decks.

@@ -216,3 +216,57 @@ findings below carry the identifiers A1 to A7 of that review. Each has its test 
        and 50 mV and writes both curves from 0.1 mV. In the CI run of 8382fc3 the transistors took 353 to
        416 ns at 0.1 mV and 283 to 349 ns at 0.3 mV, and the model 276 to 314 ns at 0.3 mV, up to 11 % short
        (slow_cold, falling edge). The fitted law reaches 500 ns under 15 to 44 uV of overdrive.
+
+Review of the plan for the drawn macro
+--------------------------------------
+
+The plan for the drawn macro and the second hysteresis range was reviewed by hand and with four delay runs
+on the schematic at slow_hot, with extra cross-coupled units added to the decision circuit. The findings
+below carry the identifiers of that review. B1 and B6 concern only the second range, which is not built yet,
+and are left for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B2
+     - The CI run of 8382fc3 took 204 CPU-minutes on one machine and the same benches at 6f38916 396 on
+       another. Listed with its layout only, the macro would be simulated unmerged, its mirror row's 46
+       single units would add devices, and its own configuration would repeat the hysteresis row.
+     - serious for verification
+     - The macro has an extracted key for its merged extraction, the mirror row's fingers share their
+       diffusion and merge, the macro's own configuration carries one row, power at typical, and each offset
+       search starts in a 12.5 mV bracket about its corner's nominal trip points at 0.25 mV.
+     - The CPU and wall time of the whole CI run and of each bench, in the closing note of each landing.
+       CI_RUN_FIGURES
+   * - B3
+     - slow_hot, VREF 0.15 V. Extra cross-coupled units for the wide range add capacitance to DP and DN, and
+       the extraction multiplies the path by about 1.5, so the wide range lands near 140 ns.
+     - minor
+     - No 135 ns aim. A trial extraction of the decision rows with the extra units comes before their sizes
+       are fixed, their switches and gate lines stay inside the decision ring, and the narrow range may lose
+       at most 3 ns.
+     - clock_to_output at slow_hot on the extracted macro in every CI run. DELAY_FIGURES The wide range
+       and its trial extraction are not built yet.
+   * - B4
+     - The core's clock ports sit on its clock bus at the top, while DECIDE, DECIDEB and PRESETB enter on the
+       centre line below the input pair, so some line from the clock generator must cross HS and HR. One
+       crossing puts about 0.1 mV on a held node, differential unless both are crossed alike.
+     - minor
+     - DECIDE, DECIDEB and PRESETB come down the centre line on Metal5 and cross HS, the tail and HR once
+       each, over the same width, above a VSS plate on Metal4. No clock-rate line runs along HS, HR,
+       VSENSE or VREF.
+     - Hold row at every corner on the extracted macro. HOLD_FIGURES
+   * - B5
+     - A lock copy that names cell taush for hysteresis and clock_to_output, landed before the macro's GDS,
+       judges those rows on the schematic, where clock to output reads about 40 ns short.
+     - minor
+     - The lock copy and the drawn macro landed together, and taush is listed with its layout and its merged
+       extraction.
+     - The deck check of .ci/run, which finds the macro's extraction in every deck of the whole-detector
+       benches. DECK_FIGURES

@@ -258,3 +258,82 @@ Sign-off run over its CPU budget again
    With the narrower brackets and the parallel runs, the CI run of commit 8382fc3 took 204 CPU-minutes and
    1813 s on 8 cores, the faults 273 s of it. That is still 4 CPU-minutes over the budget and 13 s over
    the 30 minutes, and it stays on the pending list.
+
+Block scripts that share the top level's globals
+   The first draw of the macro, at the commit that added layout/taush.tcl. Magic runs the four block scripts
+   in one Tcl interpreter, and the power-on reset's script set a global x_switch of its own, which the top
+   level then read for the place of the input capacitor of the sense switch. The TopMetal1 strip that takes
+   VSENSE to the left edge ran across the whole macro, and LVS found VSENSE, VREF and VDD shorted (its DRC
+   found the TopMetal1 spacing errors at the switch lanes). In the same first runs a top-level procedure
+   named port replaced Magic's own port command, and the core script's loop variable cell replaced the
+   driver's cell name, so the driver wrote the decision circuit in place of the macro. Magic printed
+   "Error parsing" and still exited 0. The top level now copies every place of the core it needs right after
+   the core is drawn, the procedure is block_port, the driver reads the cell's name from the environment
+   again, and make fails on "Error" in Magic's log.
+
+Model bench on the macro's extraction
+   The first ``signoff sim`` of the model bench at typical after the macro was listed. Its decks are its own,
+   so the sign-off command does not map their probes onto the flat extraction, and v(xdut.xcore.hs) named no
+   net. The flat macro also no longer brought the kit's standard cells into the netlist, so the bench's own
+   clock buffer was an unknown subcircuit, and the noise deck lacked the clock generator and the mirror tree.
+   The decks now name the held nodes xdut.xcore_hs and xdut.xcore_hr, include the kit's standard cells, and
+   the bench lists the clock generator and the mirror tree beside the macro. It then gave model_trip -0.10
+   to 0 mV and chatter 1 each way at typical.
+
+Time steps that collapsed in the first CI run on the macro
+   The CI run of commit 2472808, the first with every whole-detector bench on the macro, lost 28 of its 180
+   offset runs (19 of the 60 at slow_cold), the start-up run at slow_cold and one run of the planted hold
+   fault at slow_cold to "Timestep too small", at the CLK or EN pin or at the inner node of the bench's clock
+   or EN buffer.
+
+   The offset runs failed through our own slip. The offset deck had been committed with a largest step of
+   50 ns, the setting that the third attempt under "CI cost with the macro" below had already dropped, in
+   place of 10 ns. They failed 0.1 to 0.4 us after a sampling edge, while the decision circuit resolved, and
+   the collapsed step was the next after steps of up to 50 ns. The deck is back at 10 ns, and the 60 offset
+   runs at slow_cold then all passed, by ngspice on copies of their decks, for 27.5 s of analysis a run.
+   While the cause was still sought, itl4=50 and gmin=1e-10 moved no failure, dropping the coupling
+   capacitors under 10 aF passed 14 of 16 failed runs, cshunt=1e-17 passed 26 of 28, and chgtol=1e-15 passed
+   all 60 at slow_cold for 40.3 s a run. The dropped capacitors (0.09 % of the macro's capacitance) are kept.
+
+   The start-up run and the hold fault's run stopped 0.4 us into a power-up at slow_cold, as the power-on
+   reset let go, which the reset now does later on its drawn extraction. Every deck that loads OUT with the
+   host's pin capacitance now sets chgtol=1e-15 with trtol=7 (benches/host_load.spice), which holds the step
+   on nodes of a few femtofarads. With it the start-up bench at slow_cold, and the hold bench and the hold
+   fault's copy at slow_cold, passed with ``signoff sim``, the fault at -31 to -71 mV.
+
+Chatter fault stopped by the model's own testbench
+   In the same CI run the planted cross-coupled width fault was not caught at slow_hot, because the model
+   bench stopped. With the fault the transistors gave 0.04 mV of hysteresis, the model's own trip search had
+   faults, and its testbench stopped on an edge that had not come 990 ns after a sample at 0.1 mV, before the
+   chatter record. The testbench now prints such an edge as none and goes on, and the bench prints every
+   figure that it can, with failed where the model gave none, so that model_trip gets no number and the
+   chatter record is still judged.
+
+CI cost with the macro
+   The CI run of commit 6f38916, made again on this machine in a clean clone with an empty HOME, took
+   2486 s and 256.9 CPU-minutes of user time (its only failed check was the lock, since the lock had
+   changed). ngspice's analysis time gave offset 132 minutes of it, start-up 31, function 23, the chatter
+   fault's model runs 22, ramp 21, the model 20, delay 15, the hysteresis fault 11 and hysteresis 9. The aim
+   was at most 60 % of the CPU time, 154 CPU-minutes. Three attempts were made, each checked on one bench's
+   decks at one or two corners, with ``signoff sim`` or with ngspice on copies of the decks.
+
+   1. The offset searches start in a 12.5 mV bracket about each corner's nominal trip point and close to
+      0.25 mV. At fast_hot the 60 runs took 13 to 17 samples, and 26 or more where a mismatch sample put a
+      trip point outside its bracket, against 20 before, with the midpoint of one run at typical within
+      0.05 mV. Kept.
+   2. trtol=7 in place of 3 in every deck that loads OUT with the host's pin capacitance. One offset run at
+      typical took 5019 time points and 25,940 iterations against 6369 and 30,087, with the same trip
+      points, and values above 7 gave the same time points. The first checks at fast_hot lost 2 and then 3
+      of 60 offset runs to collapsed time steps, but those decks still carried the 50 ns largest step of the
+      slip told above. With 10 ns, trtol=7 lost 3 of the 60 offset runs at slow_cold as the reset let go,
+      and none of the 60 at fast_hot, for 20.2 s a run at slow_cold. With chgtol=1e-15 beside it all 60 runs at slow_cold and all
+      60 at fast_hot passed, for 30.0 s and 29.5 s a run, against 27.5 s at slow_cold with trtol=3 and the
+      default chgtol, which passed all 60 there but left the reset's release open to the same collapse in
+      the start-up and hold decks. Kept, with chgtol=1e-15, for the margin and not for time.
+   3. A largest step of 50 ns in place of 10 ns in the offset deck, with trtol=7. In one run at typical the
+      detector stayed high for a sample 40 mV below the reference, and the search ran out of samples with
+      52 faults. 20 ns and 30 ns gave the same trip points as 10 ns for about 0 % and 7 % less analysis
+      time. Dropped.
+
+   The first attempt's cut is offset by the macro's own cost and by the second's margin, and the run stays
+   over the aim. ci_time stays on the pending list with the figure of the landing's CI run.

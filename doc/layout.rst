@@ -192,7 +192,8 @@ deck, an LVS match of the flattened layout against cells/taush.spice and its blo
 extraction, the LEF check and one row, power at typical on the extraction. A planted fault swaps PH1 and
 PH2 where they land on the core's clock bus and must fail its LVS. Every whole-detector bench of
 signoff/taush.toml simulates the macro's extraction with its parallel fingers merged
-(build/extracted/taush.merged.spice, 278 transistors into 181 instances).
+(build/extracted/taush.merged.spice, 278 transistors into 181 instances) and its coupling capacitors under
+10 aF dropped, 0.70 fF of its 779.2 fF, which made the time step collapse (see the design failures).
 
 The core
 --------

@@ -144,8 +144,8 @@ signoff/pending.
 
 `make layout` draws the core and the macro (build/layout/taush_core.gds, build/layout/taush.gds and
 build/layout/taush.lef), and `make block CELL=taush_bias` draws one block alone. `make extraction` extracts
-both with `signoff extract` and merges their parallel fingers into multi-finger devices
-(build/extracted/taush_core.merged.spice and build/extracted/taush.merged.spice). `make signoff` then runs
+both with `signoff extract`, merges their parallel fingers into multi-finger devices and drops coupling
+capacitors under 10 aF (build/extracted/taush_core.merged.spice and build/extracted/taush.merged.spice). `make signoff` then runs
 `signoff run signoff/taush_core.toml`, which judges the drawn core alone (DRC, LVS, extraction and the
 hysteresis row), and `signoff run signoff/taush_macro.toml`, which judges the drawn macro alone (DRC, LVS,
 extraction, the LEF and the power row), beside `signoff run signoff/taush.toml`, every bench at every
