@@ -6,8 +6,8 @@ interface, in IHP SG13G2 on sg13_lv devices. Once a microsecond it samples a sen
 reference onto two matched 0.5 pF MIM capacitors, and a weak-inversion three-stage comparator decides.
 OUT goes high once VSENSE - VREF has crossed the upper trip point and low once it has crossed the lower
 one. The hysteresis is set by the width ratio of the cross-coupled pair to the diode pair of the decision
-circuit, 10 units to 8, and rises with absolute temperature, from 15.3 mV at slow_cold (-40 C) to 22.9 mV
-at slow_hot (105 C). It runs from 1.08 to 1.32 V and -40 to 105 C, and draws 10.4 uW at 1.2 V and 1 MS/s.
+circuit, 10 units to 8, and rises with absolute temperature, from 15.3 mV at slow_cold (-40 C) to 23.0 mV
+at slow_hot (105 C). It runs from 1.08 to 1.32 V and -40 to 105 C, and draws 10.45 uW at 1.2 V and 1 MS/s.
 
 Block diagram
 -------------
@@ -174,10 +174,9 @@ Curves
 ------
 
 Each plot is drawn by doc/plots/plot_datasheet.py (``make plots``) from the run named in its caption, the CI
-run of 8382fc3. Held error and power come from ``make curves`` at commit b038ddf, whose benches and cells
-are those of 8382fc3. It runs the hold bench over a 5 by 3 grid of the input range at the four corners and
-the power bench at -40, 27 and 105 C at typical, slow_cold and fast_hot, outside CI. The layout picture is
-drawn from the GDS by ``make layout-png``.
+run of 0cbdb56. Held error and power come from ``make curves`` at the same commit, which runs the hold bench
+over a 5 by 3 grid of the input range at the four corners and the power bench at -40, 27 and 105 C at
+typical, slow_cold and fast_hot, outside CI. The layout picture is drawn from the GDS by ``make layout-png``.
 
 .. image:: plots/hysteresis.png
 

@@ -243,7 +243,10 @@ and are left for it.
        diffusion and merge, the macro's own configuration carries one row, power at typical, and each offset
        search starts in a 12.5 mV bracket about its corner's nominal trip points at 0.25 mV.
      - The CPU and wall time of the whole CI run and of each bench, in the closing note of each landing.
-       CI_RUN_FIGURES
+       The CI run of 6f38916, made again on one machine, took
+       256.9 CPU-minutes and 2486 s on 8 cores. The CI run of 0cbdb56 on the same machine, with the macro,
+       its own configuration and its planted fault, took 215.4 CPU-minutes (84 %) and 1988 s, over the aim
+       of 60 % (on the pending list, with its three attempts in the design failures).
    * - B3
      - slow_hot, VREF 0.15 V. Extra cross-coupled units for the wide range add capacitance to DP and DN, and
        the extraction multiplies the path by about 1.5, so the wide range lands near 140 ns.
@@ -251,7 +254,8 @@ and are left for it.
      - No 135 ns aim. A trial extraction of the decision rows with the extra units comes before their sizes
        are fixed, their switches and gate lines stay inside the decision ring, and the narrow range may lose
        at most 3 ns.
-     - clock_to_output at slow_hot on the extracted macro in every CI run. DELAY_FIGURES The wide range
+     - clock_to_output at slow_hot on the extracted macro in every CI run. In the CI run of 0cbdb56 the narrow range gave 117.9 to 129.5 ns at
+       slow_hot on the macro, against 113.6 to 125.4 ns on the extracted core in the CI run of 8382fc3. The wide range
        and its trial extraction are not built yet.
    * - B4
      - The core's clock ports sit on its clock bus at the top, while DECIDE, DECIDEB and PRESETB enter on the
@@ -261,7 +265,9 @@ and are left for it.
      - DECIDE, DECIDEB and PRESETB come down the centre line on Metal5 and cross HS, the tail and HR once
        each, over the same width, above a VSS plate on Metal4. No clock-rate line runs along HS, HR,
        VSENSE or VREF.
-     - Hold row at every corner on the extracted macro. HOLD_FIGURES
+     - Hold row at every corner on the extracted macro. In the CI run of 0cbdb56 the held error was -1.25 to 1.31 mV at
+       fast_hot on the macro, against -1.31 to 1.27 mV on the extracted core in the CI run of 8382fc3, and
+       the extraction gave HS 29.8 fF and HR 30.7 fF, each 0.6 to 0.7 fF above the core's own.
    * - B5
      - A lock copy that names cell taush for hysteresis and clock_to_output, landed before the macro's GDS,
        judges those rows on the schematic, where clock to output reads about 40 ns short.
@@ -269,4 +275,5 @@ and are left for it.
      - The lock copy and the drawn macro landed together, and taush is listed with its layout and its merged
        extraction.
      - The deck check of .ci/run, which finds the macro's extraction in every deck of the whole-detector
-       benches. DECK_FIGURES
+       benches. In the CI run of 0cbdb56 it found 234 such decks, each with the
+       macro's extraction.

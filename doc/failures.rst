@@ -335,5 +335,9 @@ CI cost with the macro
       52 faults. 20 ns and 30 ns gave the same trip points as 10 ns for about 0 % and 7 % less analysis
       time. Dropped.
 
-   The first attempt's cut is offset by the macro's own cost and by the second's margin, and the run stays
-   over the aim. ci_time stays on the pending list with the figure of the landing's CI run.
+   The CI run of commit 0cbdb56, with all three configurations and the four planted faults, took 215.4
+   CPU-minutes and 1988 s on the same machine, 84 % of the CPU time of 6f38916. ngspice's analysis time gave
+   offset 94 minutes, start-up 25, the chatter fault's model runs 20, the model 19, ramp 17, function 14,
+   the hysteresis fault 11, delay 10 and hysteresis 7. The first attempt's cut is offset by the macro's own
+   cost and the second's margin, and the run stays over the aim. ci_time stays on the pending list with that
+   figure.

@@ -297,14 +297,16 @@ same way. The merge leaves every capacitor as extracted and gives a
 merged device the summed width and junction areas with ng fingers, as the schematic gives it. With ng
 the kit's model draws the mismatch of the whole device once, as for the schematic.
 
-Schematic against extracted core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Schematic against extracted core and macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic column is from ``signoff sim --schematic`` of every bench but offset at the four corners,
 on a copy of commit 53337f6 whose benches name the core's inner nets as the schematic does
-(xdut.xcore.xsense.gate in place of xdut.xcore.xsense_gate). The extraction column is from the CI run of
-commit c684ded, which holds the same circuit and layout. Offset was not run on the schematic. Each cell
-gives the least and greatest value over the corners and both ends of the input range.
+(xdut.xcore.xsense.gate in place of xdut.xcore.xsense_gate). The extracted core column is from the CI run
+of commit c684ded, with the clock generator, mirror tree and reset as schematics around the core, and the
+extracted macro column from the CI run of commit 0cbdb56. Offset was not run on the schematic, and the
+macro's offset search resolves 0.25 mV where the core's resolved 0.1 mV. Each cell gives the least and
+greatest value over the corners and both ends of the input range.
 
 .. list-table::
    :header-rows: 1
@@ -312,34 +314,41 @@ gives the least and greatest value over the corners and both ends of the input r
    * - Row
      - Limit
      - Schematic
-     - Extraction
-     - Worst extracted corner
+     - Extracted core
+     - Extracted macro
+     - Worst corner of the macro
    * - hysteresis (mV)
      - 10 to 30
      - 14.7 to 22.4
      - 15.3 to 22.9
+     - 15.3 to 23.0
      - slow_cold, VREF 0.40 V
    * - clock_to_output (ns)
      - at most 150
      - 53.1 to 81.6
      - 86.4 to 125.4
+     - 88.9 to 129.5
      - slow_hot, VREF 0.15 V
    * - hold, held error (mV)
      - within 2
      - -0.31 to 0.31
      - -1.31 to 1.27
+     - -1.25 to 1.31
      - fast_hot
    * - power at typical (uW)
      - at most 15
      - 9.93
      - 10.35
+     - 10.45
      - typical
    * - ramp_rising, ramp_falling (edges)
      - exactly 1
      - 1, 1
      - 1, 1
+     - 1, 1
      -
    * - function, enable_case, spike_case (errors)
+     - 0
      - 0
      - 0
      - 0
@@ -348,19 +357,23 @@ gives the least and greatest value over the corners and both ends of the input r
      - 0.9 to 1.1
      - 0.992 to 1.000
      - 1.000 to 1.031
+     - 1.000 to 1.053
      - slow_cold
    * - bootstrap_stress (V)
      - at most 1.6
      - 1.252 to 1.530
      - 1.287 to 1.562
+     - 1.291 to 1.567
      - fast_hot
    * - offset, trip midpoint (mV)
      - within 15
      - not run
      - -6.5 to 5.9
+     - -7.3 to 6.3
      - fast_hot, VREF 0.15 V
 
-The wiring adds 30 to 44 ns to clock to output, the most at slow_hot, where 24.6 ns of the 150 ns are
-left. The held error grows at every corner, the most at fast_hot (from 0.31 to 1.31 mV), and leaves
-0.69 mV. The hysteresis moves by 0.7 mV at most. The block benches
-(noise, formula, buffer, clockgen) simulate schematics only and give the same figures in both runs.
+The core's wiring adds 30 to 44 ns to clock to output, the most at slow_hot, and the macro's wiring about
+4 ns more there, where the clock generator's own wiring delays its phases by about 2 ns. 20.5 ns of the
+150 ns are left at slow_hot. The held error at fast_hot is within 0.04 mV of the core's, and the
+hysteresis moves by 0.2 mV at most. The block benches (noise, formula, buffer, clockgen) simulate schematics
+only and give the same figures in all three runs.

@@ -83,48 +83,52 @@ after a sampling edge, when the host flip-flop takes it on the next rising CLK e
 
 ## Results
 
-These figures are from the whole sign-off run that `.ci/run` made of commit 8382fc3 in a clean clone with
-an empty HOME: SIGNOFF PASS for the drawn core, and SIGNOFF OPEN for the whole detector, whose only failed
-row, formula_ratio, is on the pending list. The rows from hysteresis to bootstrap_stress, and the model's
-transistor runs, come from benches that simulate the extracted core, with the clock generator, the bias
-mirror tree, the power-on reset, the input buffers and the host flip-flop as schematics around it.
-sign-off labels them "on the schematic" all the same (see signoff/pending). noise, formula_ratio,
-mirror_swing, output_low, output_high and the non-overlap rows come from block benches on the schematic.
-Where a row runs at both ends of the input range, the cell gives the range of its values. Offset is the
-mean less and plus 3 sigma of 30 mismatch samples, and is not run at slow_hot. The datasheet
-(doc/datasheet.rst) gives the same run as minimum, typical and maximum, with its curves.
+These figures are from the whole sign-off run that `.ci/run` made of commit 0cbdb56 in a clean clone with
+an empty HOME: SIGNOFF PASS for the drawn core and for the drawn macro, and SIGNOFF OPEN for the whole
+detector, whose only failed row, formula_ratio, is on the pending list. The rows from hysteresis to
+bootstrap_stress, and the model's transistor runs, come from benches that simulate the macro's extraction,
+with only the bench's input buffers and host flip-flop as kit netlists around it. The sign-off command
+labels them "on the schematic" all the same (see signoff/pending). noise, formula_ratio, mirror_swing,
+output_low, output_high and the non-overlap rows come from block benches on the schematic. Where a row runs
+at both ends of the input range, the cell gives the range of its values. Offset is the mean less and plus
+3 sigma of 30 mismatch samples, and is not run at slow_hot. The datasheet (doc/datasheet.rst) gives the
+same run as minimum, typical and maximum, with its curves.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Status |
 |---|---|---|---|---|---|---|
-| hysteresis (mV) | 10 to 30 | 18.5 to 18.8 | 15.3 to 15.6 | 19.0 to 19.2 | 22.7 to 23.0 | met |
-| offset, trip midpoint (mV) | within 15 | -5.5 to 5.2 | -5.3 to 5.0 | -5.7 to 5.5 | | met |
-| clock_to_output (ns) | at most 150 | 86.5 to 94.5 | 90.8 to 100.7 | 91.6 to 96.5 | 113.6 to 125.4 | met |
-| hold, held error (mV) | within 2 | -0.33 to 0.31 | -0.77 to 0.76 | -1.31 to 1.27 | -0.49 to 0.48 | met |
-| power (uW) | at most 15 | 10.39 | | | | met |
+| hysteresis (mV) | 10 to 30 | 18.6 to 18.8 | 15.3 to 15.7 | 18.9 to 19.1 | 22.8 to 23.0 | met |
+| offset, trip midpoint (mV) | within 15 | -6.9 to 6.2 | -6.6 to 6.0 | -7.3 to 6.3 | | met |
+| clock_to_output (ns) | at most 150 | 88.9 to 96.6 | 94.7 to 103.6 | 94.2 to 99.6 | 117.9 to 129.5 | met |
+| hold, held error (mV) | within 2 | -0.31 to 0.37 | -0.75 to 0.80 | -1.25 to 1.31 | -0.47 to 0.53 | met |
+| power (uW) | at most 15 | 10.45 | | | | met |
 | ramp_rising, ramp_falling (edges), with input noise | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | met |
 | function_typical, function (errors) | 0 | 0 | 0 | 0 | 0 | met |
 | startup (current ratio) | 0.9 to 1.1 | 1.00 | 1.00 to 1.05 | 1.00 | 1.00 | met |
-| model_trip (mV) | within 2 | 0.00 | -0.10 to 0.00 | 0.00 | -0.10 to 0.10 | met |
+| model_trip (mV) | within 2 | -0.10 to 0.00 | -0.10 to 0.10 | -0.10 to 0.00 | -0.10 to 0.10 | met |
 | chatter, model (edges each way) | exactly 1 | 1 | 1 | 1 | 1 | met |
 | powerup (wrong captures) | 0 | 0 | 0 | 0 | 0 | met |
 | enable_case, spike_case (errors) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| bootstrap_stress (V) | at most 1.6 | 1.437 | 1.299 | 1.562 | 1.288 | met |
+| bootstrap_stress (V) | at most 1.6 | 1.441 | 1.303 to 1.304 | 1.567 | 1.291 to 1.292 | met |
 | noise, stretch (uV) | at most 400 | 454 | 415 | 493 | 514 | missed (stretch) |
-| power_stretch (uW) | at most 8 | 10.39 | | | | missed (stretch) |
-| core_area, stretch (um2) | reported | 9698.1 | | | | reported |
-| formula_ratio | 0.9 to 1.1 | 0.958 to 0.961 | 0.973 to 0.982 | 0.797 to 0.806 | 0.935 to 0.943 | missed at fast_hot |
-| mirror_swing (%) | at most 5 | 1.6 | 1.7 | 3.9 | 1.6 | met |
+| power_stretch (uW) | at most 8 | 10.45 | | | | missed (stretch) |
+| macro_area (um2) | reported | 12920 | | | | reported |
+| formula_ratio | 0.9 to 1.1 | 0.958 to 0.961 | 0.973 to 0.982 | 0.802 to 0.810 | 0.935 to 0.943 | missed at fast_hot, out of reach |
+| mirror_swing (%) | at most 5 | 1.6 | 1.7 | 3.8 to 3.9 | 1.6 | met |
 | output_low (share of VDD) | at most 0.1 | 0.00002 | 0.000001 | 0.0008 | 0.00002 | met |
 | output_high (share of VDD) | at least 0.9 | 1.0000 | 1.0000 | 0.9994 | 1.0000 | met |
 | non_overlap_falling, non_overlap_rising (ns) | at least 2 | 4.16, 4.06 | 4.64, 4.48 | 4.72, 4.64 | 7.10, 6.92 | met |
+| power of the macro alone (uW), taush_macro | at most 15 | 10.45 | | | | met |
 
 formula_ratio and the rows below it, with chatter, powerup, enable_case, spike_case and bootstrap_stress,
-are the project's own. formula_ratio stays missed at fast_hot after three recorded attempts
-(doc/failures.rst) and is on the pending list with the other open items. The three planted faults (the
-cross-coupled pair at the diode pair's width, against hysteresis and against the model's chatter row, a
-hold capacitor on the input side of its switch, and an input-pair unit wired to the other side in the
-layout) each failed their row in that run. doc/layout.rst sets each row on the schematic against the
-extraction, and doc/crossings.rst gives the blocks at five more corners.
+are the project's own. formula_ratio stays missed at fast_hot after three recorded attempts, whose records
+(doc/attempts/) it names as out of reach, and it is on the pending list with the other open items. The
+four planted faults each failed their check in that run: the cross-coupled pair at the diode pair's width,
+against hysteresis and against the model's chatter row, a hold capacitor on the input side of its switch,
+against the hold row, an input-pair unit wired to the other side, against the core's LVS, and PH1 and PH2
+swapped at the core's pins, against the macro's LVS. The offset spread is wider than on the extracted core
+(-5.7 to 5.5 mV in the CI run of 8382fc3). Its cause was not looked into: the macro's netlist holds its
+devices in another order, so the same seeds give other samples, and the search now resolves 0.25 mV. doc/layout.rst sets the rows on the schematic against the extracted core
+and the extracted macro, and doc/crossings.rst gives the blocks at five more corners.
 
 ## Running it
 
