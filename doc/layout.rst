@@ -193,7 +193,7 @@ extraction, the LEF check and one row, power at typical on the extraction. A pla
 PH2 where they land on the core's clock bus and must fail its LVS. Every whole-detector bench of
 signoff/taush.toml simulates the macro's extraction with its parallel fingers merged
 (build/extracted/taush.merged.spice, 278 transistors into 181 instances) and its coupling capacitors under
-10 aF dropped, 0.70 fF of its 779.2 fF, which made the time step collapse (see the design failures).
+10 aF dropped, 0.70 fF of its 779.2 fF in ``make extraction`` at commit 0cbdb56, which made the time step collapse (see the design failures).
 
 The core
 --------
