@@ -7,8 +7,8 @@ reference onto two matched 0.5 pF MIM capacitors, and a weak-inversion three-sta
 OUT goes high once VSENSE - VREF has crossed the upper trip point and low once it has crossed the lower
 one. The hysteresis is set by the width ratio of the cross-coupled pair to the diode pair of the decision
 circuit, 10 units to 8, and rises with absolute temperature, from 15.3 mV at slow_cold (-40 C) to 23.0 mV
-at slow_hot (105 C), and draws 10.45 uW at 1.2 V and 1 MS/s, both on the extracted macro in the CI run
-of 0cbdb56. It runs from 1.08 to 1.32 V and -40 to 105 C.
+at slow_hot (105 C). It draws 10.45 uW at 1.2 V and 1 MS/s, both figures on the extracted macro in the
+CI run of 0cbdb56, and runs from 1.08 to 1.32 V and -40 to 105 C.
 
 Block diagram
 -------------
