@@ -114,7 +114,7 @@ RUN ?= build/signoff/taush
 plots:
 	@test -n "$(LABEL)" || { echo "make plots: name the run with LABEL=..."; exit 1; }
 	$(PYTHON) doc/plots/plot_datasheet.py --run $(RUN) --curves $(CURVES) --label "$(LABEL)" --out doc/plots
-	$(PYTHON) doc/plots/datasheet_table.py --run $(RUN) --label "$(LABEL)" --out doc/datasheet_figures.rst
+	$(PYTHON) doc/plots/datasheet_table.py --run $(RUN) --curves $(CURVES) --label "$(LABEL)" --out doc/datasheet_figures.rst
 
 clean:
 	rm -rf build

@@ -143,7 +143,7 @@ signoff/pending.
     make sim BENCH=function CORNER=slow_cold   # one bench at one corner while designing
     make crossings   # each block's shortest bench at five more corners, outside CI (doc/crossings.rst)
     make curves      # the hold bench over the input range and the power bench over temperature, outside CI
-    make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots and table from a whole run
+    make plots RUN=build/signoff/taush LABEL="CI run of abc1234"   # the datasheet's plots and table from a whole run and make curves
     make layout-png  # the pictures of the drawn core and macro in doc/plots
 
 `make layout` draws the core and the macro (build/layout/taush_core.gds, build/layout/taush.gds and
@@ -161,7 +161,9 @@ curves`, and each names its run and whether its figures come from the extracted 
 model. `make curves` runs the hold bench at five VSENSE and three VREF levels and the power bench at -40, 27
 and 105 C, two ngspice at a time, in about 13 CPU-minutes (build/curves). The power sweep runs at typical,
 slow_cold and fast_hot only, because slow_hot has the process, supply and passives of slow_cold and so lies on
-its sweep. The script needs matplotlib, which `make test` does not. Where a run folder lacks a figure, a
+its sweep. The table of characteristics (doc/plots/datasheet_table.py) takes the same two: the sign-off run
+runs the power bench at typical only, so the power rows' minimum and maximum at the other locked corners come
+from that sweep. The plot script needs matplotlib, which `make test` does not. Where a run folder lacks a figure, a
 corner or a sample that a plot needs, it stops with a message before any plot is drawn.
 
 The benches are plain ngspice decks in benches/. Each drives the inputs through 10 kOhm and the clock and
