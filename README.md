@@ -92,7 +92,8 @@ labels them "on the schematic" all the same (see signoff/pending). noise, formul
 output_low, output_high and the non-overlap rows come from block benches on the schematic. Where a row runs
 at both ends of the input range, the cell gives the range of its values. Offset is the mean less and plus
 3 sigma of 30 mismatch samples, and is not run at slow_hot. The datasheet (doc/datasheet.rst) gives the
-same run as minimum, typical and maximum, with its curves.
+same run as minimum, typical and maximum, with its curves. The CI run of 1ae1c9c, made on another machine,
+gave the same figure in every cell of this table.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Status |
 |---|---|---|---|---|---|---|
